@@ -1,0 +1,79 @@
+Design review
+=============
+
+The architecture was reviewed once before any circuit was designed. The reviewers had only the
+specification and the plan, worked concrete cases through it by hand and reported the faults they
+could show. Every fault below was fixed in the architecture before design started, and no limit of the
+specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - The 22.5 degree budget was converted at the nominal slope of 37.6 mV/LSB. At -3% amplitude the
+       transition sits at 17.74 degrees, where the slope is 29.0 mV/LSB, so a 7.1 mV allowance gave
+       0.51 LSB. The true allowance is 4.8 mV.
+     - Blocks model_ramp
+     - Budget in mV at L1 against 4.8 mV, added with one sign: stored level 1.0, offset 0.8, gain
+       0.46, trim residue 0.75, total 3.0 mV.
+     - A model test with every line at its budget in the worst direction (about 0.34 LSB at -3% and
+       0.1 LSB at nominal amplitude), and the model bench at ss_cold and ff_hot. Both come with the
+       Python model, which is not written yet, so this fault has no test yet.
+   * - DR2
+     - All three pairs tracked REFCLK together through the 5 kOhm source, so their lags were 4, 3 and
+       2 ns. No single trim code could cancel all three.
+     - Blocks model_ramp at -3%
+     - Each pair tracks alone in the slot before its instant, so all three see one lag of about 2 ns.
+       The trim target is t_lead less that lag, measured at the same corner.
+     - The references bench prints the signed error of every level at every corner. The lag bench
+       repeats the frame with a 50 Ohm source and prints lag_spread_mv, the largest per-level change.
+   * - DR3
+     - The comparator offset was budgeted at its gates, but offset_after is searched at the follower
+       inputs. Through a follower gain of 0.75 to 0.85 and a 200 fF C_AZ against about 160 fF of gate,
+       1.2 mV at the gates became 2.3 to 2.9 mV.
+     - Blocks offset_after
+     - Refer the comparator through G = g_f C_AZ / (C_AZ + C_g) with C_AZ at least 4 C_g, at most
+       1.0 mV at the gates. Auto-zero spans slots 13 to 4.
+     - The offset bench over 30 seeds, its run with 1 mV of delvto on one comparator input (prints
+       delvto_times_g, which must be 1), and its gain_g figure.
+   * - DR4
+     - offset_before had 3% margin while a 30-sample sigma scatters by 13%, so a fixed seed could read
+       over 6 mV with a probability of about 0.37.
+     - Blocks offset_before by chance
+     - Followers at most 3 mV per pair, 4.4 mV before cancellation in total.
+     - The offset bench's before_mv over 30 seeds. The 200-seed run outside CI is not made yet.
+   * - DR5
+     - The reference follower inputs carried seven switch terminals and the signal inputs three, so the
+       two path gains differed by 0.6 to 3.7%.
+     - Costs margin, blocks model_ramp with large switches
+     - The same switch set on all four follower inputs (dummies on the signal side), matched wiring,
+       capacitance difference under 0.6 fF, gain ratio within 0.2%.
+     - The references bench prints gain_ratio (g_r/g_s) at each corner from one level sent through
+       both paths. Its repeat on the extracted network waits for the network's layout.
+   * - DR6
+     - One starved stage carrying all the trim load needed 48 ns at code 31 while CLK16 stays high for
+       31.25 ns, so CLKD stopped for codes 20 to 31.
+     - Blocks every trimmed row
+     - At least four starved stages with restoring inverters, load bits spread over them, no stage
+       slower than 12 ns at code 31 at ss_cold.
+     - The trim bench at every corner, each code from an isolated edge, with a check that CLKD toggles
+       every period.
+   * - DR7
+     - With the middle code at 16 only 15 steps lie above it, so an even 0.97 ns step gives
+       above_ns = 14.5 ns, under the 15 ns limit.
+     - Blocks trim_above
+     - Every step between 1.1 and 2.3 ns at every corner, so both half ranges exceed 17 ns.
+     - The trim bench at every corner, and a unit test of the curve figures on an even 0.968 ns curve,
+       which must report 14.5 ns.
+   * - DR8
+     - The pairs were read in slot 12, after pair 2 had shared its charge with the reference follower
+       input in slot 9, which showed as a 6 mV error.
+     - Blocks reference_error in the bench
+     - Read each pair in slot 4, after CLKD edge 3 and before any selector closes.
+     - The references bench reads the three pairs in slot 4 with the followers attached.

@@ -1,0 +1,1 @@
+"""Phase-domain ADC macro: production trim, measurements and model."""

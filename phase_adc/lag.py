@@ -1,0 +1,174 @@
+"""Tracking lag of the phase-to-voltage network, from one simulated frame of REFCLK."""
+
+import math
+from numbers import Real
+
+from phase_adc import ngspice
+
+FREQUENCY = 1e6
+AMPLITUDE = 0.25
+COMMON_MODE = 0.9
+SLOT = 1 / (16 * FREQUENCY)
+PAIRS = (1, 2, 3)
+
+SOURCE_OHMS = 5e3
+LOW_SOURCE_OHMS = 50.0
+ROUTING = 200e-15
+FOLLOWER_LOAD = "10f"
+
+# The frame before FRAME settles every pair from its operating point, so the measured frame
+# starts from held levels as in operation. REFCLK phase 0 falls at FRAME.
+FRAME = 1e-6
+LAG_LIMIT = SLOT / 4
+EDGE = 200e-12
+BREAK = 1e-9
+READ = FRAME + 4 * SLOT + 20e-9
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def lag_from_level(stored, instant, amplitude=AMPLITUDE, frequency=FREQUENCY):
+    """Delay in seconds of the cosine amplitude*cos(2*pi*frequency*(t - delay)) that equals `stored`
+    at `instant`, on the branch nearest the instant."""
+    stored = _number("stored", stored)
+    instant = _number("instant", instant)
+    amplitude = _number("amplitude", amplitude)
+    frequency = _number("frequency", frequency)
+    if amplitude <= 0 or frequency <= 0:
+        raise ValueError("amplitude and frequency must be positive")
+    if abs(stored) >= amplitude:
+        raise ValueError(f"stored level {stored} V is not inside +-{amplitude} V, so no lag explains it")
+
+    phase = 2 * math.pi * frequency * instant
+    base = math.acos(stored / amplitude)
+    turn = 2 * math.pi
+    candidates = [sign * base + turn * round((phase - sign * base) / turn) for sign in (1, -1)]
+    nearest = min(candidates, key=lambda candidate: abs(phase - candidate))
+    return (phase - nearest) / (turn * frequency)
+
+
+def level_error(stored, instant, lag=0.0, amplitude=AMPLITUDE, frequency=FREQUENCY):
+    """Stored level less the ideal level at `instant - lag`, in volts."""
+    stored = _number("stored", stored)
+    instant = _number("instant", instant)
+    lag = _number("lag", lag)
+    amplitude = _number("amplitude", amplitude)
+    frequency = _number("frequency", frequency)
+    return stored - amplitude * math.cos(2 * math.pi * frequency * (instant - lag))
+
+
+def _pairs(name, values):
+    if not isinstance(values, dict) or set(values) != set(PAIRS):
+        raise ValueError(f"{name} must give one value for each of the pairs {PAIRS}")
+    return values
+
+
+def summarize(instants, stored, low_instants, low_stored):
+    """Figures of the lag bench from each pair's switch instant and stored level (seconds, volts),
+    with the bench's source (instants, stored) and with a low-impedance source (low_*)."""
+    instants, stored = _pairs("instants", instants), _pairs("stored", stored)
+    low_instants, low_stored = _pairs("low_instants", low_instants), _pairs("low_stored", low_stored)
+
+    lags = {k: lag_from_level(stored[k], instants[k]) for k in PAIRS}
+    low_lags = {k: lag_from_level(low_stored[k], low_instants[k]) for k in PAIRS}
+    for k in PAIRS:
+        if max(abs(lags[k]), abs(low_lags[k])) > LAG_LIMIT:
+            raise ValueError(f"pair {k} lags by {lags[k] * 1e9:.2f} ns and {low_lags[k] * 1e9:.2f} ns, "
+                             "so it did not hold the level of its own instant")
+    lag = sum(lags.values()) / len(PAIRS)
+    low_lag = sum(low_lags.values()) / len(PAIRS)
+
+    figures = {"lag_ns": lag * 1e9}
+    figures.update({f"lag{k}_ns": lags[k] * 1e9 for k in PAIRS})
+    figures.update({f"e{k}_mv": level_error(stored[k], instants[k]) * 1e3 for k in PAIRS})
+
+    # error left once each run is corrected for its own mean lag
+    residue = {k: level_error(stored[k], instants[k], lag) for k in PAIRS}
+    low_residue = {k: level_error(low_stored[k], low_instants[k], low_lag) for k in PAIRS}
+    figures.update({f"residue{k}_mv": residue[k] * 1e3 for k in PAIRS})
+    figures["low_lag_ns"] = low_lag * 1e9
+    figures["lag_spread_mv"] = max(abs(residue[k] - low_residue[k]) for k in PAIRS) * 1e3
+    return figures
+
+
+def _pwl(low_intervals, stop):
+    """PWL text of a logic input that is high except in the given (start, end) intervals."""
+    points = [(0.0, "{vdd}")]
+    for start, end in low_intervals:
+        points += [(start - EDGE / 2, "{vdd}"), (start + EDGE / 2, "0"),
+                   (end - EDGE / 2, "0"), (end + EDGE / 2, "{vdd}")]
+    points.append((stop, "{vdd}"))
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+def deck(source_ohms):
+    """Bench deck: REFCLK through `source_ohms` and 200 fF, each pair tracking alone in the slot before
+    its instant for two frames, every level read in slot 4 of the second frame."""
+    stop = READ + 5e-9
+    lines = [f"pvcn tracking lag, {source_ohms:g} ohm source", ngspice.preamble(),
+             ngspice.standard_cells("sg13g2_buf_1")]
+
+    lines += [
+        "vdd vdda 0 {vdd}",
+        "vss vssa 0 0",
+        f"vrefp refp_source 0 sin({COMMON_MODE} {AMPLITUDE / 2} {FREQUENCY:g} 0 0 90)",
+        f"vrefn refn_source 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {FREQUENCY:g} 0 0 90)",
+        f"rrefp refp_source refp {source_ohms:g}",
+        f"rrefn refn_source refn {source_ohms:g}",
+        f"crefp refp 0 {ROUTING:g}",
+        f"crefn refn 0 {ROUTING:g}",
+        f"vvcm vcm_source 0 {COMMON_MODE}",
+        f"rvcm vcm_source vcm {SOURCE_OHMS:g}",
+    ]
+
+    # sampling switch drive
+    # The next pair closes BREAK after the previous one opens, as break-before-make in the drivers
+    # must. An overlap of 0.1 ns already moves L1 by about 0.5 mV through the shared source.
+    for k in PAIRS:
+        intervals = []
+        for frame in (FRAME - 1 / FREQUENCY, FRAME):
+            intervals.append((frame + (k - 1) * SLOT + BREAK, frame + k * SLOT))
+        lines.append(f"vf{k} f{k}_drive 0 pwl({_pwl(intervals, stop)})")
+        lines.append(f"xf{k} f{k}_b f{k}_drive vdda vssa sg13g2_buf_1")
+
+    # selector: follower inputs held at VCM, every level switch open
+    lines.append("xrvcm rvcm_b vssa vdda vssa sg13g2_buf_1")
+    for name in ("r1p_b", "r1n_b", "r2p_b", "r2n_b", "r3p_b", "r3n_b"):
+        lines.append(f"x{name[:-2]} {name} vdda vdda vssa sg13g2_buf_1")
+    lines += [f"xloadp rp vssa cparasitic c={FOLLOWER_LOAD}",
+              f"xloadn rn vssa cparasitic c={FOLLOWER_LOAD}"]
+
+    lines.append("xpvcn vdda vssa vcm refp refn f1_b f2_b f3_b rvcm_b r1p_b r1n_b r2p_b r2n_b "
+                 "r3p_b r3n_b rp rn pvcn")
+
+    lines.append("")
+    lines.append(".save " + " ".join([f"v(f{k}_b)" for k in PAIRS]
+                                     + [f"v(xpvcn.c{k}{side})" for k in PAIRS for side in "pn"]))
+    lines.append(f".tran 50p {stop:.6e} 0 0.5n")
+    for k in PAIRS:
+        after = FRAME + (k - 1) * SLOT + 5e-9
+        lines.append(f".meas tran instant{k} when v(f{k}_b)={{vdd/2}} rise=1 td={after:.6e}")
+        for side in "pn":
+            lines.append(f".meas tran stored{k}{side} find v(xpvcn.c{k}{side}) at={READ:.6e}")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def _simulate(source_ohms, name, folder):
+    log = ngspice.run(deck(source_ohms), name, folder)
+    names = [f"instant{k}" for k in PAIRS] + [f"stored{k}{side}" for k in PAIRS for side in "pn"]
+    found = ngspice.measures(log, names)
+    return ({k: found[f"instant{k}"] for k in PAIRS},
+            {k: found[f"stored{k}p"] - found[f"stored{k}n"] for k in PAIRS})
+
+
+def measure_lag(folder=None):
+    """Lag figures of the network at the current corner (run under signoff, cells including pvcn)."""
+    instants, stored = _simulate(SOURCE_OHMS, "lag", folder)
+    low_instants, low_stored = _simulate(LOW_SOURCE_OHMS, "lag_low_source", folder)
+    figures = summarize(instants, stored, low_instants, low_stored)
+    figures.update({f"instant{k}_ns": (instants[k] - FRAME) * 1e9 for k in PAIRS})
+    return figures

@@ -1,0 +1,58 @@
+"""Whole-macro decks for the command benches: the cells from signoff, core, the logic and the testbench."""
+
+import os
+from pathlib import Path
+
+from phase_adc import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "build" / "sar_cosim.vvp"
+
+REFERENCE_START = 100e-9
+PERIOD = 1e-6
+SLOT = 62.5e-9
+LEAD = 25e-9
+
+
+def edge(frame, slot, falling=False):
+    """Time of a CLK16 edge at the CLK16 pin."""
+    return REFERENCE_START - LEAD + frame * PERIOD + slot * SLOT + (SLOT / 2 if falling else 0.0)
+
+
+def hold(frame):
+    return edge(frame, 4)
+
+
+def logic_link(folder):
+    """ngspice lowers the case of a sim_args path, so the compiled logic is linked into the run folder."""
+    if not LOGIC.is_file():
+        raise ngspice.SimulationError(f"{LOGIC} is missing; build it with 'make logic'")
+    link = Path(folder) / "sar_cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LOGIC)
+    return "./sar_cosim.vvp"
+
+
+def deck(title, body, folder, trim, amplitude=1.0):
+    """A whole-macro deck: title, models and cells, the macro, the testbench and the bench's own body."""
+    top = (ROOT / "spice" / "phase_adc.spice").read_text().replace("$ROOT/build/sar_cosim.vvp", logic_link(folder))
+    return "\n".join([
+        title,
+        ngspice.preamble(),
+        top,
+        (ROOT / "spice" / "core.spice").read_text(),
+        f".param trim={int(trim)} amplitude={amplitude}",
+        (ROOT / "benches" / "harness.spice").read_text(),
+        body,
+        ".end",
+    ])
+
+
+def phase_steps(phases, settle=50e-9):
+    """A PWL phase node that holds phases[n] (radians) over the I/Q track of frame n + 1."""
+    points = [(0.0, phases[0])]
+    for number, value in enumerate(phases[1:], start=1):
+        step = hold(number) + settle
+        points += [(step, phases[number - 1]), (step + 10e-9, value)]
+    return "vphi phi 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {value:.9f}" for time, value in points) + ")"
