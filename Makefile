@@ -23,6 +23,7 @@ build/sar_cosim.vvp: $(RTL)
 
 gfsk: install logic
 	signoff sim $(CONFIG) gfsk --corner tt
+	@cat build/signoff/phase_adc.sim.gfsk/spec/gfsk/tt/post.log
 
 test: install logic
 	$(PYTHON) -m pytest -q tests

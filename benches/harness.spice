@@ -67,6 +67,10 @@ xbtrim4 trim4 trim4_src vbench 0 sg13g2_buf_1
 xdut vdda 0 vddd 0 ibias vcm ip in qp qn refp refn clk16 sync rst_n trim0 trim1 trim2 trim3 trim4 test
 + dout3 dout2 dout1 dout0 valid dly_out phase_adc
 
+* The comparator's set-reset latch can settle half way at the operating point, right at the logic's
+* input threshold, and the logic and the analog solution then alternate without end. Start it decided.
+.ic v(xdut.xcore.cmp)=0 v(xdut.xcore.cmp_b)={vdd}
+
 * output loads
 cdout3 dout3 0 20f
 cdout2 dout2 0 20f

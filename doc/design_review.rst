@@ -29,8 +29,10 @@ specification was changed.
      - All three pairs tracked REFCLK together through the 5 kOhm source, so their lags were 4, 3 and
        2 ns. No single trim code could cancel all three.
      - Blocks model_ramp at -3%
-     - Each pair tracks alone in the slot before its instant, so all three see one lag of about 2 ns.
-       The trim target is t_lead less that lag, measured at the same corner.
+     - Each pair tracks alone in the slot before its instant, so all three see one lag of about 2 ns,
+       measured at the same corner. The plan set the trim target at t_lead less that lag. The
+       references bench showed that the sign is the other way (a pair holds REFCLK as it was one lag
+       earlier), so the target is t_lead plus the lag.
      - The references bench prints the signed error of every level at every corner. The lag bench
        repeats the frame with a 50 Ohm source and prints lag_spread_mv, the largest per-level change.
    * - DR3

@@ -40,6 +40,7 @@ def deck(title, body, folder, trim, amplitude=1.0):
     return "\n".join([
         title,
         ngspice.preamble(),
+        ngspice.standard_cells("sg13g2_buf_1"),
         top,
         (ROOT / "spice" / "core.spice").read_text(),
         f".param trim={int(trim)} amplitude={amplitude}",

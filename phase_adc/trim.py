@@ -89,11 +89,14 @@ def figures(curve):
 
 
 def target_ns(lag_ns, offset_ns, lead_ns=LEAD_NS):
-    """Delay from the CLK16 pin to DLY_OUT that puts the switch edge on the reference instant."""
+    """Delay from the CLK16 pin to DLY_OUT that opens the switch one lag after the reference instant.
+
+    A pair holds the reference as it was one lag earlier, so its switch must open that much late.
+    """
     for name, value in (("lag", lag_ns), ("offset", offset_ns), ("lead", lead_ns)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise ValueError(f"{name} must be a finite number of ns, got {value!r}")
-    return lead_ns - lag_ns - offset_ns
+    return lead_ns + lag_ns - offset_ns
 
 
 def pick(curve, lag_ns, offset_ns, lead_ns=LEAD_NS):

@@ -4,7 +4,8 @@
 * edges pass every stage. The 31 trim units are identical (transmission gate and 4 fF) and spread
 * so that no stage carries more than six, which keeps every stage well under 12 ns at code 31.
 * One unit switch per capacitor keeps the curve monotonic, since a switch's own channel charge
-* then scales with the bit weight.
+* then scales with the bit weight. An idle unit is parked at ground, because a floating unit left
+* the operating point unsolvable at -40 C.
 
 * pmos bias
 XMNB pb NBD VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, a copy of the reference
@@ -33,18 +34,23 @@ XMP1R y1 x1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW1 x1 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT1_4_0 x1 trim_b4 t1_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU1_4_0 x1 TRIM4 t1_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK1_4_0 t1_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC1_4_0 t1_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT1_4_1 x1 trim_b4 t1_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU1_4_1 x1 TRIM4 t1_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK1_4_1 t1_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC1_4_1 t1_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT1_4_2 x1 trim_b4 t1_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU1_4_2 x1 TRIM4 t1_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK1_4_2 t1_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC1_4_2 t1_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT1_3_0 x1 trim_b3 t1_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU1_3_0 x1 TRIM3 t1_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK1_3_0 t1_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC1_3_0 t1_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT1_2_0 x1 trim_b2 t1_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU1_2_0 x1 TRIM2 t1_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK1_2_0 t1_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC1_2_0 t1_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * stage 2
@@ -57,18 +63,23 @@ XMP2R y2 x2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW2 x2 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT2_4_0 x2 trim_b4 t2_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU2_4_0 x2 TRIM4 t2_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK2_4_0 t2_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC2_4_0 t2_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT2_4_1 x2 trim_b4 t2_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU2_4_1 x2 TRIM4 t2_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK2_4_1 t2_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC2_4_1 t2_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT2_4_2 x2 trim_b4 t2_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU2_4_2 x2 TRIM4 t2_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK2_4_2 t2_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC2_4_2 t2_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT2_3_0 x2 trim_b3 t2_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU2_3_0 x2 TRIM3 t2_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK2_3_0 t2_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC2_3_0 t2_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT2_2_0 x2 trim_b2 t2_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU2_2_0 x2 TRIM2 t2_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK2_2_0 t2_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC2_2_0 t2_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * stage 3
@@ -81,21 +92,27 @@ XMP3R y3 x3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW3 x3 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT3_4_0 x3 trim_b4 t3_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_4_0 x3 TRIM4 t3_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_4_0 t3_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_4_0 t3_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT3_4_1 x3 trim_b4 t3_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_4_1 x3 TRIM4 t3_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_4_1 t3_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_4_1 t3_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT3_4_2 x3 trim_b4 t3_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_4_2 x3 TRIM4 t3_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_4_2 t3_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_4_2 t3_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT3_3_0 x3 trim_b3 t3_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_3_0 x3 TRIM3 t3_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_3_0 t3_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_3_0 t3_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT3_3_1 x3 trim_b3 t3_3_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_3_1 x3 TRIM3 t3_3_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_3_1 t3_3_1 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_3_1 t3_3_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT3_0_0 x3 trim_b0 t3_0_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU3_0_0 x3 TRIM0 t3_0_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK3_0_0 t3_0_0 trim_b0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC3_0_0 t3_0_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * stage 4
@@ -108,18 +125,23 @@ XMP4R y4 x4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW4 x4 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT4_4_0 x4 trim_b4 t4_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU4_4_0 x4 TRIM4 t4_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK4_4_0 t4_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC4_4_0 t4_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT4_4_1 x4 trim_b4 t4_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU4_4_1 x4 TRIM4 t4_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK4_4_1 t4_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC4_4_1 t4_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT4_4_2 x4 trim_b4 t4_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU4_4_2 x4 TRIM4 t4_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK4_4_2 t4_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC4_4_2 t4_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT4_3_0 x4 trim_b3 t4_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU4_3_0 x4 TRIM3 t4_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK4_3_0 t4_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC4_3_0 t4_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT4_3_1 x4 trim_b3 t4_3_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU4_3_1 x4 TRIM3 t4_3_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK4_3_1 t4_3_1 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC4_3_1 t4_3_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * stage 5
@@ -132,18 +154,23 @@ XMP5R y5 x5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW5 x5 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT5_4_0 x5 trim_b4 t5_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU5_4_0 x5 TRIM4 t5_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK5_4_0 t5_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC5_4_0 t5_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT5_4_1 x5 trim_b4 t5_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU5_4_1 x5 TRIM4 t5_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK5_4_1 t5_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC5_4_1 t5_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT5_3_0 x5 trim_b3 t5_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU5_3_0 x5 TRIM3 t5_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK5_3_0 t5_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC5_3_0 t5_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT5_2_0 x5 trim_b2 t5_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU5_2_0 x5 TRIM2 t5_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK5_2_0 t5_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC5_2_0 t5_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT5_1_0 x5 trim_b1 t5_1_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU5_1_0 x5 TRIM1 t5_1_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK5_1_0 t5_1_0 trim_b1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC5_1_0 t5_1_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * stage 6
@@ -156,18 +183,23 @@ XMP6R y6 x6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.8
 XW6 x6 VSSA cparasitic c=1f $ 10 um to the trim units
 XMT6_4_0 x6 trim_b4 t6_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU6_4_0 x6 TRIM4 t6_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK6_4_0 t6_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC6_4_0 t6_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT6_4_1 x6 trim_b4 t6_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU6_4_1 x6 TRIM4 t6_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK6_4_1 t6_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC6_4_1 t6_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT6_3_0 x6 trim_b3 t6_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU6_3_0 x6 TRIM3 t6_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK6_3_0 t6_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC6_3_0 t6_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT6_2_0 x6 trim_b2 t6_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU6_2_0 x6 TRIM2 t6_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK6_2_0 t6_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC6_2_0 t6_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 XMT6_1_0 x6 trim_b1 t6_1_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
 XMU6_1_0 x6 TRIM1 t6_1_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
+XMK6_1_0 t6_1_0 trim_b1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
 XC6_1_0 t6_1_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
 
 * output buffer

@@ -3,8 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import trim as bench
-from phase_adc import ngspice, trim
+from phase_adc import ngspice, production, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -52,46 +51,47 @@ def test_non_monotonic_curve_is_reported():
     assert result.negative_steps == (20,)
     assert not result.monotonic
     choice = trim.pick(delays, lag_ns=2.0, offset_ns=1.0)
-    assert choice.code == 9
+    assert choice.code == 12
     assert choice.negative_steps == (20,)
 
 
 # picking a code
 
-def test_target_is_lead_less_lag_less_offset():
-    assert trim.target_ns(2.0, 1.0) == pytest.approx(22.0)
-    assert trim.target_ns(2.0, 1.0, lead_ns=30.0) == pytest.approx(27.0)
+def test_target_is_lead_plus_lag_less_offset():
+    assert trim.target_ns(2.0, 1.0) == pytest.approx(26.0)
+    assert trim.target_ns(2.0, 1.0, lead_ns=30.0) == pytest.approx(31.0)
     with pytest.raises(ValueError, match="lag"):
         trim.target_ns(float("nan"), 1.0)
 
 
 def test_pick_nearer_the_lower_code():
-    choice = trim.pick(linear(), lag_ns=2.0, offset_ns=1.0)
-    assert choice.target_ns == pytest.approx(22.0)
-    assert choice.code == 9
-    assert choice.error_ns == pytest.approx(-0.5)
+    choice = trim.pick(linear(), lag_ns=2.0, offset_ns=0.4)
+    assert choice.target_ns == pytest.approx(26.6)
+    assert choice.code == 12
+    assert choice.error_ns == pytest.approx(-0.6)
     assert choice.in_range
 
 
 def test_pick_nearer_the_upper_code():
-    choice = trim.pick(linear(), lag_ns=2.0, offset_ns=0.1)
-    assert choice.target_ns == pytest.approx(22.9)
-    assert choice.code == 10
-    assert choice.error_ns == pytest.approx(0.1)
+    choice = trim.pick(linear(), lag_ns=2.0, offset_ns=-0.2)
+    assert choice.target_ns == pytest.approx(27.2)
+    assert choice.code == 13
+    assert choice.error_ns == pytest.approx(0.3)
 
 
 def test_pick_catches_swapped_sign_and_factor_of_two():
-    assert trim.pick(linear(), lag_ns=4.0, offset_ns=1.0).code == 8
-    assert trim.pick(linear(), lag_ns=-2.0, offset_ns=1.0).code == 12
-    assert trim.pick(linear(), lag_ns=2.0, offset_ns=-1.0).code == 11
+    assert trim.pick(linear(), lag_ns=2.0, offset_ns=1.0).code == 12
+    assert trim.pick(linear(), lag_ns=4.0, offset_ns=1.0).code == 13
+    assert trim.pick(linear(), lag_ns=-2.0, offset_ns=1.0).code == 9
+    assert trim.pick(linear(), lag_ns=2.0, offset_ns=-1.0).code == 13
 
 
 def test_tie_goes_to_the_lower_code():
-    assert trim.pick(linear(), lag_ns=2.0, offset_ns=0.75).code == 9
+    assert trim.pick(linear(), lag_ns=2.0, offset_ns=0.25).code == 12
 
 
 def test_target_outside_the_curve_is_flagged():
-    choice = trim.pick(linear(), lag_ns=20.0, offset_ns=0.0)
+    choice = trim.pick(linear(), lag_ns=0.0, offset_ns=21.0)
     assert choice.code == 0
     assert not choice.in_range
 
@@ -146,20 +146,20 @@ def test_bad_sequences_fail():
 
 def test_command_line_prints_the_code(capsys):
     assert trim.main([str(CASES / "trim_linear.txt"), "--lag-ns", "2", "--offset-ns", "1"]) == 0
-    assert "code = 9" in capsys.readouterr().out
+    assert "code = 12" in capsys.readouterr().out
 
 
 def test_command_line_warns_on_a_falling_curve(capsys):
     assert trim.main([str(CASES / "trim_nonmonotonic.txt"), "--lag-ns", "2", "--offset-ns", "1"]) == 0
     captured = capsys.readouterr()
-    assert "code = 9" in captured.out
+    assert "code = 12" in captured.out
     assert "codes 20" in captured.err
 
 
 def test_command_line_fails_on_bad_input(capsys):
     assert trim.main([str(CASES / "trim_garbled.txt"), "--lag-ns", "2", "--offset-ns", "1"]) == 2
     assert "not a number" in capsys.readouterr().err
-    assert trim.main([str(CASES / "trim_linear.txt"), "--lag-ns", "20", "--offset-ns", "0"]) == 1
+    assert trim.main([str(CASES / "trim_linear.txt"), "--lag-ns", "0", "--offset-ns", "21"]) == 1
     assert "outside" in capsys.readouterr().err
 
 
@@ -200,9 +200,9 @@ def square(time, rises, width, vdd):
 
 
 def write_waves(folder, code, clkd_rises, vdd=1.2, delay=20e-9, offset=0.8e-9):
-    period, first = bench.PERIOD, bench.FIRST_EDGE
-    time = [index * 50e-12 for index in range(int((first + bench.PERIODS * period) / 50e-12))]
-    pins = [first + k * period for k in range(bench.PERIODS)]
+    period, first = production.SLOT, production.FIRST_EDGE
+    time = [index * 50e-12 for index in range(int((first + production.PERIODS * period) / 50e-12))]
+    pins = [first + k * period for k in range(production.PERIODS)]
     lines = ["time v(clk16) v(clkd) v(dly_out) v(f1_b)"]
     columns = [
         square(time, pins, period / 2, vdd),
@@ -217,20 +217,20 @@ def write_waves(folder, code, clkd_rises, vdd=1.2, delay=20e-9, offset=0.8e-9):
 
 
 def test_bench_reads_delay_and_offset(tmp_path):
-    pins = [bench.FIRST_EDGE + k * bench.PERIOD for k in range(bench.PERIODS)]
+    pins = [production.FIRST_EDGE + k * production.SLOT for k in range(production.PERIODS)]
     write_waves(tmp_path, 3, [pin + 19.7e-9 for pin in pins], delay=20e-9, offset=0.8e-9)
-    delay, offset = bench.analyse(3, tmp_path, 1.2)
+    delay, offset = production.analyse(ngspice.read_table(tmp_path / "code_03.txt"), 1.2)
     assert delay == pytest.approx(20.0, abs=0.01)
     assert offset == pytest.approx(0.8, abs=0.01)
 
 
 def test_bench_fails_when_clkd_skips_a_period(tmp_path):
-    pins = [bench.FIRST_EDGE + k * bench.PERIOD for k in range(bench.PERIODS)]
+    pins = [production.FIRST_EDGE + k * production.SLOT for k in range(production.PERIODS)]
     write_waves(tmp_path, 5, [pins[0] + 19.7e-9, pins[2] + 19.7e-9])
-    with pytest.raises(ngspice.SimulationError, match=r"code 5: CLKD rising edges per period \[1, 0, 1\]"):
-        bench.analyse(5, tmp_path, 1.2)
+    with pytest.raises(ngspice.SimulationError, match=r"CLKD rising edges per period \[1, 0, 1\]"):
+        production.analyse(ngspice.read_table(tmp_path / "code_05.txt"), 1.2)
 
 
 def test_bench_fails_on_a_missing_waveform(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="cannot read"):
-        bench.analyse(7, tmp_path, 1.2)
+        production.analyse(ngspice.read_table(tmp_path / "code_07.txt"), 1.2)

@@ -1,0 +1,378 @@
+`timescale 1ns / 1ps
+
+module sar_tb;
+
+  localparam real PERIOD = 62.5;
+  localparam real FIRST_EDGE = 31.25;
+  localparam real SYNC_DELAY = 25.0;
+  localparam real AMPLITUDE = 0.25;
+  localparam real SECTOR = 22.5;
+  localparam real PI = 3.14159265358979323846;
+  localparam int SLOTS = 16;
+  localparam int FRAMES = 1100;
+  localparam int EDGES = (FRAMES + 1) * SLOTS;
+  localparam int SHOWN = 30;
+  localparam int RESETS = 4;
+
+  // expectation of a frame's VALID pulse
+  localparam int LOW = 0, EITHER = 1, HIGH = 2;
+
+  typedef enum {NORMAL, MISSING, MOVED, EXTRA} sync_plan_t;
+
+  logic       clk, rst_n, sync, cmp;
+  logic       trk, az, svcm, si, sq, rvcm, cmp_clk, valid;
+  logic [3:1] rpos, rneg, track;
+  logic [3:0] dout;
+
+  sar_ctrl dut (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .sync   (sync),
+      .cmp    (cmp),
+      .trk    (trk),
+      .az     (az),
+      .svcm   (svcm),
+      .si     (si),
+      .sq     (sq),
+      .rvcm   (rvcm),
+      .rpos   (rpos),
+      .rneg   (rneg),
+      .track  (track),
+      .cmp_clk(cmp_clk),
+      .dout   (dout),
+      .valid  (valid)
+  );
+
+  int         failures = 0;
+  int         checked = 0;
+  integer     seed = 1;
+  real        phase[FRAMES];
+  sync_plan_t plan[FRAMES];
+  int         stray_slot[FRAMES];
+  real        reset_start[RESETS];
+  real        reset_end[RESETS];
+  bit         rise_seen[EDGES];
+  bit         reset_seen[EDGES];
+  bit         low_since_edge = 0;
+  int         origin = -1;  // edge 0 of the logic's frame count, -1 while unknown
+  int         accepted = -1;
+  real        valid_rose = -1.0;
+  real        level[1:7];
+  real        i_in = 0.0, q_in = 0.0, i_held = 0.0, q_held = 0.0;
+
+  // time helpers
+  function automatic real edge_time(int index);
+    return FIRST_EDGE + index * PERIOD;
+  endfunction
+
+  function automatic int edge_index(real t);
+    return $rtoi($floor((t - FIRST_EDGE) / PERIOD + 1e-6));
+  endfunction
+
+  function automatic bit on_edge(real t, real shift);
+    real position;
+    position = (t - FIRST_EDGE - shift) / PERIOD;
+    return position - $floor(position + 0.5) < 1e-6 && $floor(position + 0.5) - position < 1e-6;
+  endfunction
+
+  task automatic wait_until(real t);
+    if (t > $realtime) #(t - $realtime);
+  endtask
+
+  task automatic fail(string what);
+    failures++;
+    if (failures <= SHOWN) $display("%0.3f ns: %s", $realtime, what);
+  endtask
+
+  // stimulus plan
+  task automatic make_plan();
+    int k;
+    for (int n = 0; n < FRAMES; n++) begin
+      plan[n] = NORMAL;
+      stray_slot[n] = 0;
+      if (n >= 3 && n < 3 + 3 * SLOTS) begin
+        k = (n - 3) / 3;
+        phase[n] = k * SECTOR + ((n - 3) % 3 - 1) * 0.01;
+        if (phase[n] < 0.0) phase[n] += 360.0;
+      end else phase[n] = $unsigned($random(seed)) * 360.0 / 4294967296.0;
+    end
+
+    plan[200] = MISSING;
+    plan[300] = MISSING;
+    plan[301] = MISSING;
+    plan[400] = MOVED;
+    stray_slot[400] = 7;
+    plan[500] = MOVED;
+    stray_slot[500] = 1;
+    plan[600] = MOVED;
+    stray_slot[600] = 14;
+    plan[700] = EXTRA;
+    stray_slot[700] = 11;
+    plan[750] = EXTRA;
+    stray_slot[750] = 3;
+    plan[1000] = MISSING;
+    plan[1001] = MOVED;
+    stray_slot[1001] = 9;
+
+    // power-up, a reset across a frame boundary, one inside a frame, and one released in slot 0
+    reset_start[0] = 0.0;
+    reset_end[0] = edge_time(5) + 40.0;
+    reset_start[1] = edge_time(800 * SLOTS + 8) + 17.3;
+    reset_end[1] = edge_time(801 * SLOTS + 2) + 40.0;
+    reset_start[2] = edge_time(900 * SLOTS + 3) + 20.0;
+    reset_end[2] = edge_time(900 * SLOTS + 11) + 3.0;
+    reset_start[3] = edge_time(950 * SLOTS + 6) + 30.0;
+    reset_end[3] = edge_time(951 * SLOTS) + 10.0;
+
+    for (int j = 1; j <= 7; j++) level[j] = AMPLITUDE * $cos(j * PI / 8.0);
+  endtask
+
+  // clock
+  initial begin
+    clk = 1'b0;
+    forever #(PERIOD / 2.0) clk = ~clk;
+  end
+
+  // stimulus
+  task automatic sync_pulse(int frame, int slot);
+    int sampled;
+    sampled = frame * SLOTS + slot + 1;
+    wait_until(edge_time(sampled - 1) + SYNC_DELAY);
+    sync = 1'b1;
+    wait_until(edge_time(sampled) + 1.0);
+    if (rst_n === 1'b1) begin
+      rise_seen[sampled] = 1'b1;
+      origin = sampled - 1;
+    end
+    wait_until(edge_time(sampled) + SYNC_DELAY);
+    sync = 1'b0;
+  endtask
+
+  task automatic drive_sync();
+    sync = 1'b0;
+    for (int n = 0; n < FRAMES; n++) begin
+      if (plan[n] == NORMAL || plan[n] == EXTRA) sync_pulse(n, 0);
+      if (plan[n] == MOVED || plan[n] == EXTRA) sync_pulse(n, stray_slot[n]);
+    end
+  endtask
+
+  task automatic drive_phase();
+    for (int n = 0; n < FRAMES; n++) begin
+      if (n > 0) wait_until(edge_time((n - 1) * SLOTS + 8) + 10.0);
+      i_in = AMPLITUDE * $cos(phase[n] * PI / 180.0);
+      q_in = AMPLITUDE * $sin(phase[n] * PI / 180.0);
+    end
+  endtask
+
+  // a nonblocking assignment at time zero lets the logic see the falling edge of rst_n
+  task automatic drive_reset();
+    rst_n <= 1'b0;
+    for (int r = 0; r < RESETS; r++) begin
+      if (r > 0) begin
+        wait_until(reset_start[r]);
+        rst_n = 1'b0;
+      end
+      wait_until(reset_end[r]);
+      rst_n = 1'b1;
+    end
+  endtask
+
+  always @(negedge rst_n) begin
+    low_since_edge = 1'b1;
+    origin = -1;
+  end
+
+  always @(posedge clk) begin
+    if (edge_index($realtime) >= 0 && edge_index($realtime) < EDGES)
+      reset_seen[edge_index($realtime)] = low_since_edge || rst_n !== 1'b1;
+    low_since_edge = 1'b0;
+  end
+
+  // analog front end
+  always @(negedge trk) begin
+    i_held = i_in;
+    q_held = q_in;
+  end
+
+  // icarus miscounts $countones and $isunknown of a concatenation, so it is passed as a vector
+  function automatic int ones(logic [20:0] bits);
+    return $countones(bits);
+  endfunction
+
+  function automatic bit unknown(logic [20:0] bits);
+    return ^bits === 1'bx;
+  endfunction
+
+  function automatic logic decision();
+    real signal, reference;
+    if (az !== 1'b0 || unknown({svcm, si, sq, rvcm, rpos, rneg})) return 1'bx;
+    if (ones({svcm, si, sq}) != 1 || ones({rvcm, rpos, rneg}) != 1) return 1'bx;
+    signal = sq ? q_held : si ? i_held : 0.0;
+    reference = 0.0;
+    for (int k = 1; k <= 3; k++) begin
+      if (rpos[k]) reference = level[k];
+      if (rneg[k]) reference = -level[k];
+    end
+    return signal > reference;
+  endfunction
+
+  initial cmp = 1'bx;
+
+  always @(posedge cmp_clk) begin
+    if (clk !== 1'b0 || !on_edge($realtime, PERIOD / 2.0))
+      fail("cmp_clk rose away from a falling CLK16 edge");
+    else if (origin >= 0 && rst_n === 1'b1 && !firing_slot(logic_slot($realtime)))
+      fail($sformatf("cmp_clk fired in slot %0d", logic_slot($realtime)));
+    cmp <= #2 decision();
+  end
+
+  // frame expectations
+  // a frame is trusted when its SYNC was taken at edge 1, nothing else was taken and no reset came
+  // before edge 13, and the SYNC taken before it, with no reset since, was also at edge 1 of a frame.
+  // VALID is required once the two frames before were undisturbed, and optional in between
+  function automatic bit trusted(int n);
+    int first;
+    first = n * SLOTS + 1;
+    if (!rise_seen[first]) return 0;
+    for (int g = first + 1; g <= n * SLOTS + 13; g++) if (rise_seen[g] || reset_seen[g]) return 0;
+    for (int g = first; g >= 0; g--) begin
+      if (g < first && rise_seen[g]) return g % SLOTS == 1;
+      if (reset_seen[g]) return 0;
+    end
+    return 0;
+  endfunction
+
+  function automatic bit disturbed(int n);
+    for (int g = n * SLOTS; g < (n + 1) * SLOTS; g++)
+      if (reset_seen[g] || rise_seen[g] != (g == n * SLOTS + 1)) return 1;
+    return 0;
+  endfunction
+
+  function automatic int expected_valid(int n);
+    if (!trusted(n)) return LOW;
+    if (n >= 2 && !disturbed(n - 1) && !disturbed(n - 2)) return HIGH;
+    return EITHER;
+  endfunction
+
+  // an ideal comparator has no defined answer on a sector edge, so either neighbour is taken there
+  function automatic bit code_fits(real phi, logic [3:0] code);
+    real position;
+    int  nearest;
+    if ($isunknown(code)) return 0;
+    position = phi / SECTOR;
+    nearest = $rtoi($floor(position + 0.5));
+    if (position - nearest < 1e-9 && nearest - position < 1e-9)
+      return code == nearest % SLOTS || code == (nearest + SLOTS - 1) % SLOTS;
+    return code == $rtoi($floor(position)) % SLOTS;
+  endfunction
+
+  task automatic judge(int n);
+    int expectation;
+    expectation = expected_valid(n);
+    if (valid === 1'b1) begin
+      accepted = n;
+      if (expectation == LOW) fail($sformatf("frame %0d: VALID in a frame that cannot be trusted", n));
+      else begin
+        checked++;
+        if (!code_fits(phase[n], dout))
+          fail($sformatf("frame %0d: DOUT %0d at phase %0.4f deg, sector %0d", n, dout, phase[n],
+                         $rtoi($floor(phase[n] / SECTOR))));
+      end
+    end else if (valid !== 1'b0) fail($sformatf("frame %0d: VALID unknown", n));
+    else if (expectation == HIGH) fail($sformatf("frame %0d: no VALID", n));
+  endtask
+
+  task automatic judge_frames();
+    for (int n = 0; n < FRAMES; n++) begin
+      wait_until(edge_time(n * SLOTS + 13) + 5.0);
+      judge(n);
+    end
+    wait_until(edge_time(FRAMES * SLOTS));
+    if (failures > SHOWN) $display("only the first %0d failures are listed", SHOWN);
+    $display("failures = %0d", failures);
+    $display("checked = %0d", checked);
+    $finish;
+  endtask
+
+  // protocol
+  function automatic bit firing_slot(int slot);
+    return slot == 6 || slot == 8 || slot == 10 || slot == 12;
+  endfunction
+
+  function automatic int logic_slot(real t);
+    return (edge_index(t) - origin) % SLOTS;
+  endfunction
+
+  function automatic string schedule_name(int position);
+    case (position)
+      10: return "trk";
+      9: return "az";
+      8: return "track[3]";
+      7: return "track[2]";
+      6: return "track[1]";
+      5: return "cmp_clk";
+      4: return "sq";
+      3: return "si";
+      2: return "rvcm";
+      1: return "rpos[2] | rneg[2]";
+      default: return "odd level";
+    endcase
+  endfunction
+
+  task automatic check_schedule(bit second);
+    int          s;
+    bit          step2, step3;
+    logic [10:0] actual, wanted;
+    string       half;
+    s = logic_slot($realtime);
+    half = second ? "second" : "first";
+    step2 = s == 9 && second || s == 10;
+    step3 = s == 11 && second || s == 12;
+    actual = {trk, az, track, cmp_clk, sq, si, rvcm, rpos[2] | rneg[2], rpos[1] | rpos[3] | rneg[1] | rneg[3]};
+    wanted = {s >= 13 || s <= 3, s >= 13 || s <= 4, s == 2, s == 1, s == 0, second && firing_slot(s),
+              s == 5 && second || s == 6, s == 7 && second || s >= 8 && s <= 12, !(step2 || step3), step2, step3};
+    if (actual !== wanted)
+      for (int b = 10; b >= 0; b--)
+        if (actual[b] !== wanted[b])
+          fail($sformatf("%s is %b in slot %0d, %s half", schedule_name(b), actual[b], s, half));
+  endtask
+
+  task automatic check_half();
+    int g;
+    g = edge_index($realtime);
+    if (unknown({trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, dout, valid})) fail("unknown output");
+    else begin
+      if (ones({svcm, si, sq}) > 1) fail("more than one of svcm, si, sq");
+      if (svcm && (si || sq)) fail("svcm together with si or sq");
+      if (ones({rvcm, rpos, rneg}) != 1) fail("not exactly one of rvcm, rpos, rneg");
+      if (valid && !(g % SLOTS == 13 && g / SLOTS == accepted))
+        fail($sformatf("VALID high in frame %0d, slot %0d", g / SLOTS, g % SLOTS));
+      if (rst_n === 1'b1 && origin >= 0) check_schedule(clk === 1'b0);
+    end
+  endtask
+
+  always @(clk) begin
+    #(PERIOD / 4.0);
+    check_half();
+  end
+
+  always @(posedge valid) begin
+    valid_rose = $realtime;
+    if (clk !== 1'b1 || !on_edge($realtime, 0.0)) fail("VALID rose away from a rising CLK16 edge");
+  end
+
+  always @(negedge valid)
+    if (rst_n === 1'b1 && valid_rose >= 0.0 && ($realtime - valid_rose - PERIOD > 1e-3 || PERIOD - $realtime + valid_rose > 1e-3))
+      fail($sformatf("VALID high for %0.3f ns", $realtime - valid_rose));
+
+  initial begin
+    make_plan();
+    fork
+      drive_reset();
+      drive_sync();
+      drive_phase();
+      judge_frames();
+    join
+  end
+
+endmodule

@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each design failure met while building the macro is kept here with its cause and its fix, block by
+block. Figures come from the schematic at the typical corner unless a note says otherwise.
+
+Phase-to-voltage network
+------------------------
+
+Overlap of consecutive pairs
+   Pair k+1 closes at the CLKD edge that opens pair k. When the two switches overlapped by 0.1 ns,
+   the closing pair kicked REFP and REFN while pair k was still sampling, which moved L1 by -0.5 mV.
+   An overlap of 0.3 ns moved it by -3.5 mV and spread the per-level lag by 4.1 mV. The drivers now
+   delay the closing edge of F_k_B by one kit delay cell (about 0.4 ns) and keep the opening edge,
+   which is the sampling instant, one gate from the flip-flop.
+
+Tracking lag larger than planned
+   The plan gave about 2 ns of lag. The lag bench measures 3.19 ns at tt, 3.48 ns at ss_cold and
+   2.94 ns at ff_hot, because the plan left out the 5 kOhm source charging its own 200 fF of routing
+   together with the pair. The trim target follows the measured lag at each corner, so the trim
+   window still holds it.
+
+Leakage of the held levels at the fast, hot, low-supply crossing
+   At ff, 85 C and 1.08 V (a crossing run outside CI) the held L1 reads 1.2 mV low in slot 4 and
+   falls by another 3.4 mV by slot 12. The off PMOS switches have their gates only about 65 mV above
+   a held node near 1.015 V, so they leak below threshold. Half of the leakage goes through the
+   sampling switch and half through the two selector switches on each node. A sampling switch of
+   l = 0.2 µm only brought the droop to 2.5 mV and doubled the injection residue, so it was not
+   kept. This case is still open.
+
+Kit cells in a network-only bench
+   The lag bench drives the network through kit buffers, but signoff adds only the kit cells that
+   the listed blocks use, and the network uses none. The benches now copy the kit cells that they
+   need into the deck unless the cell netlist already holds them.
+
+Buffer and comparator
+---------------------
+
+Comparator offset of about 4 mV in the first cut
+   The first input pairs (8 µm by 4 µm in strong inversion) and a strong tail carried so much channel
+   charge that the comparator's internal nodes dropped to -0.8 V when it fired. The reset NMOS then
+   conducted and added their own mismatch. The inputs are now 48 µm by 1 µm in moderate inversion
+   behind a 3 µm by 1 µm tail, which limits the dip to about -25 mV. The offset at the gates is now
+   0.86 mV sigma.
+
+Latch mismatch
+   After that fix, the latch devices referred 0.16 to 0.24 mV per mV of threshold mismatch to the
+   gates. They were enlarged and the output resets were lengthened, which costs about 2 ns of
+   decision time.
+
+Kickback on the floating gates
+   Firing the comparator lifts the floating gates and the follower outputs by about 170 mV, which
+   cuts the NMOS followers off. The four sinks then recovered unequally and added 1 to 2 mV of
+   offset after auto-zero. A 0.5 pF shunt on each follower output cuts the kick to a tenth.
+
+Offset search at the wrong node
+   The first offset bench searched after_mv at the Q pins. Charge sharing between the hold capacitor
+   and the follower input (0.91) made the 1 mV delvto check read 1.11 times 1/G. The search is now
+   referred to the follower inputs and reads 1.00 to 1.03.
+
+Metastable latch at the operating point
+   The operating point left the set-reset latch half way (both outputs at 0.61 V), so the first
+   decision raced it and inflated one sample's offset to 3 mV. The offset bench now sets the latch
+   with an initial condition.
+
+Unequal wire on the follower inputs
+   The buffer put 1 fF of wire on its signal follower inputs, while the network's selector rail puts
+   4 fF more on RP and RN. Through the charge sharing with the 200 fF hold capacitors that is a gain
+   difference of about 2% between the paths, ten times the budget of DR5. The mux rail on the signal
+   inputs now carries the same 40 µm estimate as the selector rail.
+
+Delay and drivers
+-----------------
+
+Non-monotonic step from 15 to 16
+   With one switch a bit on each stage, an on switch adds about 1.2 fF of its own capacitance that
+   does not scale with the bit's weight. Bits 0 to 3 together then loaded more than bit 4, and the
+   step from 15 to 16 was negative. Every trim capacitor now has its own switch, so all 31 units are
+   identical and the curve is monotonic by construction.
+
+Unequal rising and falling delays
+   A stage whose load switches were PMOS only loaded its capacitor on the falling edge of the slow
+   node but hardly on the rising one, because the capacitor was left near the PMOS threshold. The
+   rising CLKD edge then grew with the code while the falling edge did not, so the CLKD pulse would
+   have vanished at high codes as in DR6. The unit switches are transmission gates.
+
+Simulation cost of the first delay line
+   The first delay line (six stages with an extra inverter each, 31 units of three devices and
+   positive-feedback accelerators) met the trim rows at every corner, but it took 89% of the
+   Newton iterations of the whole-circuit transient, at about 240 s of one core for each simulated
+   microsecond. Its steps were short because of the stiff unit nodes and the accelerators. The
+   present line keeps six stages and 31 identical units with two devices each and no accelerator,
+   with twice the stage current and twice the unit capacitance. It needs about half the iterations.
+
+Trim curve depends on the edge's history
+   A curve taken in one transient, with the code changed between edges, showed steps from -1.4 to
+   4.6 ns. Every code change kicks the delay's bias lines, whose filters recover in more than 100 ns,
+   so each edge saw a different bias. Each code is now measured in its own transient from its own
+   operating point, at the third edge, so every code has the same history.
+
+Stiff bench nodes
+   The trim bench first drove TEST and the idle inputs through 1 kOhm, which stopped ngspice with a
+   time step too small. Those inputs are driven through kit buffers, as the logic inputs of every
+   bench are.
+
+Whole macro
+-----------
+
+Trim target on the wrong side of the instant
+   The plan put the trim target at t_lead less the tracking lag. A pair holds REFCLK as it was one
+   lag before its switch opens, so that target opened the switches 3.7 ns before the instants and
+   stored REFCLK from 6.9 ns before them. The first references run at tt read errors of 4.3, 7.7
+   and 9.8 mV on L1 to L3, in the ratio of sin(kπ/8) that a timing error gives, with the delay in
+   the macro within 0.4 ns of the trim bench's curve. The target is now t_lead plus the lag, less the
+   offset from DLY_OUT to the switch.
+
+Simulation options
+   A study of the whole-circuit transient found that every setting that makes it several times
+   faster (relative tolerance of 1e-3, a larger truncation-error factor) moves the CLKD edges by
+   nanoseconds or stops CLKD altogether, which would sample the references at the wrong instants.
+   The XSPICE bridges force ngspice's truncation-error factor to 1 for the whole circuit. The benches
+   use trapezoidal integration at a relative tolerance of 1e-4, about 15% faster than gear at the
+   same tolerance, with CLKD within 35 ps and the stored levels within 25 µV of the gear run.
+
+Recorded attempts at limits
+---------------------------
+
+No row has needed a recorded attempt yet.

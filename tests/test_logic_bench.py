@@ -1,0 +1,116 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches.logic import BenchError, verdict
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "sar_ctrl.sv"
+FINISH = "benches/logic/sar_tb.sv:300: $finish called at 1100031250 (1ps)"
+
+
+def run_bench(module, folder, rtl=RTL, path=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if path is not None:
+        env["PATH"] = path
+    result = subprocess.run([sys.executable, "-m", module, "--rtl", str(rtl)], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    figures = {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", result.stdout)}
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def planted(folder, original, replacement):
+    text = RTL.read_text()
+    assert text.count(original) == 1, f"the slip no longer fits the RTL: {original!r}"
+    copy = folder / "sar_ctrl.sv"
+    copy.write_text(text.replace(original, replacement))
+    return copy
+
+
+# the product
+
+def test_logic_bench_passes(tmp_path):
+    code, figures, output = run_bench("benches.logic", tmp_path)
+    assert code == 0, output
+    assert figures["failures"] == 0, output
+    assert figures["checked"] >= 1000
+
+
+def test_reset_test_passes(tmp_path):
+    code, figures, output = run_bench("benches.logic_reset", tmp_path)
+    assert code == 0, output
+    assert figures["unknown_outputs"] == 0, output
+
+
+# planted slips, each on a copy of the RTL
+
+LOGIC_SLIPS = {
+    "mapping of the lower half plane": ("4'd15 - {1'b0", "4'd16 - {1'b0"),
+    "missing SYNC left aligned": ("end else if (slot == 4'd0) aligned <= 1'b0;", "end"),
+    "first SYNC after reset trusted": ("aligned <= seen && slot == 4'd0;", "aligned <= slot == 4'd0;"),
+    "odd levels swapped": ("window_odd && m[2:1] == 2'b01, window_level && !m[2], window_odd && m[2:1] == 2'b00",
+                           "window_odd && m[2:1] == 2'b00, window_level && !m[2], window_odd && m[2:1] == 2'b01"),
+    "track one slot long": ("trk   <= next_slot >= 4'd13 || next_slot <= 4'd3;",
+                            "trk   <= next_slot >= 4'd13 || next_slot <= 4'd4;"),
+}
+
+RESET_SLIPS = {
+    "dout": ("      dout  <= 4'd0;\n", ""),
+    "frame count": ("      slot      <= 4'd0;\n", ""),
+    "Q window": ("      window_q     <= 1'b0;\n", ""),
+}
+
+
+@pytest.mark.parametrize("slip", LOGIC_SLIPS, ids=list(LOGIC_SLIPS))
+def test_logic_bench_catches_a_slip(tmp_path, slip):
+    rtl = planted(tmp_path, *LOGIC_SLIPS[slip])
+    code, figures, output = run_bench("benches.logic", tmp_path / "run", rtl)
+    assert code == 0, output
+    assert figures["failures"] > 0
+
+
+@pytest.mark.parametrize("slip", RESET_SLIPS, ids=list(RESET_SLIPS))
+def test_reset_test_catches_a_missing_reset(tmp_path, slip):
+    rtl = planted(tmp_path, *RESET_SLIPS[slip])
+    code, figures, output = run_bench("benches.logic_reset", tmp_path / "run", rtl)
+    assert code == 0, output
+    assert figures["unknown_outputs"] > 0
+
+
+# runs that cannot be trusted
+
+@pytest.mark.parametrize("module", ["benches.logic", "benches.logic_reset"])
+def test_missing_simulator_fails(tmp_path, module):
+    code, figures, _ = run_bench(module, tmp_path, path=str(tmp_path / "empty"))
+    assert code != 0
+    assert not figures
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    rtl = planted(tmp_path, "endmodule", "")
+    code, figures, _ = run_bench("benches.logic", tmp_path / "run", rtl)
+    assert code != 0
+    assert not figures
+
+
+def test_verdict_is_read():
+    assert verdict(f"failures = 0\nchecked = 1075\n{FINISH}\n", ("failures", "checked")) == \
+        {"failures": 0, "checked": 1075}
+
+
+@pytest.mark.parametrize("output", [
+    "failures = 0\nchecked = 1075\n",
+    f"checked = 1075\n{FINISH}\n",
+    f"failures = 0\nchecked = 1075\nextra line\n{FINISH}\n",
+    f"failures = -1\nchecked = 1075\n{FINISH}\n",
+    f"failures = 0\nchecked = 10x5\n{FINISH}\n",
+    f"failures = 3\nfailures = 0\nchecked = 1075\n{FINISH}\n",
+    "",
+])
+def test_incomplete_or_garbled_verdict_is_refused(output):
+    with pytest.raises(BenchError):
+        verdict(output, ("failures", "checked"))
