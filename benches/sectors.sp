@@ -2,7 +2,7 @@ Rotating phasor converted once at the centre of each sector
 .include ../spice/phase_adc.spice
 .include ../spice/core.spice
 .include harness.spice
-.param trim=15 amplitude=1
+.param trim=14 amplitude=1
 .param first_hold=1325n tstop=16950n rotation=0.392699
 vphi phi 0 pwl(0 {rotation/2 - rotation*first_hold/1u} {tstop} {rotation/2 + rotation*(tstop - first_hold)/1u})
 .save v(valid) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda)
