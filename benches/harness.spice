@@ -69,7 +69,7 @@ xdut vdda 0 vddd 0 ibias vcm ip in qp qn refp refn clk16 sync rst_n trim0 trim1 
 
 * The comparator's set-reset latch can settle half way at the operating point, right at the logic's
 * input threshold, and the logic and the analog solution then alternate without end. Start it decided.
-.ic v(xdut.xcore.cmp)=0 v(xdut.xcore.cmp_b)={vdd}
+.ic v(xdut.cmp)=0 v(xdut.xcore.cmp_b)={vdd}
 
 * output loads
 cdout3 dout3 0 20f

@@ -122,6 +122,23 @@ Simulation options
    use trapezoidal integration at a relative tolerance of 1e-4, about 15% faster than gear at the
    same tolerance, with CLKD within 35 ps and the stored levels within 25 µV of the gear run.
 
+Operating point of the whole macro
+   The operating point of the whole macro converges only through ngspice's transient fallback.
+   With the iteration limits raised (itl1 and itl6 of 1000, which the first trim bench needed at
+   ss_cold), even that fallback failed, so the limits are left at their defaults. In one run the
+   comparator's set-reset latch settled half way, right at the logic's input threshold, and the
+   analog and event-driven solutions then alternated until ngspice gave up. The testbench now starts
+   the latch decided with an initial condition on its outputs.
+
+Signal and reference path gains differ by 2%
+   The references bench sends I and L2 through their own paths and reads g_r/g_s = 1.020 at tt,
+   against the 0.2% of DR5, although the switch sets and the wire estimates on the four follower
+   inputs are now equal. The likely cause is settling, which has not been run on its own yet. The
+   follower outputs carry 0.5 pF kickback shunts and 2.3 pF series capacitors, so a falling output
+   slews at about 2 mV/ns from its 2 µA sink. A step of the size of I (about 0.12 V a side) would
+   then not settle within the 61 ns that the bench allows, while the smaller L2 step would, and that
+   reads as a gain difference. This is not mended yet.
+
 Recorded attempts at limits
 ---------------------------
 
