@@ -123,12 +123,22 @@ Simulation options
    same tolerance, with CLKD within 35 ps and the stored levels within 25 µV of the gear run.
 
 Operating point of the whole macro
-   The operating point of the whole macro converges only through ngspice's transient fallback.
-   With the iteration limits raised (itl1 and itl6 of 1000, which the first trim bench needed at
-   ss_cold), even that fallback failed, so the limits are left at their defaults. In one run the
-   comparator's set-reset latch settled half way, right at the logic's input threshold, and the
-   analog and event-driven solutions then alternated until ngspice gave up. The testbench now starts
-   the latch decided with an initial condition on its outputs.
+   At tt the operating point of the whole macro converged only through ngspice's transient
+   fallback, and at ss_cold even that diverged to NaN on every node, so the references and
+   transition benches stopped there. Raising the iteration limits (itl1 and itl6 of 1000, which the
+   first trim bench needed at ss_cold) made the fallback fail at tt as well. A shunt from every node
+   to ground (the simulator option rshunt, like gmin a convergence aid and no element of the circuit)
+   lets the operating point converge. At 1 TOhm it converged at ss_cold with trim code 17 but not
+   with code 14, and at 100 GOhm and 10 GOhm with both, so 10 GOhm is used at every corner. It
+   leaks 100 pA a volt, which moves the 0.2 V difference of a 200 fF hold pair by about 5 µV over a
+   conversion.
+
+Latch at the logic's threshold
+   In one run the comparator's set-reset latch settled half way at the operating point, right at the
+   logic's input threshold, and the analog and event-driven solutions then alternated until ngspice
+   gave up. The testbench now starts the latch decided with an initial condition on its outputs. The
+   first version named the output as a node inside core, where it is a port, so ngspice ignored it
+   with a warning that voids a deck bench.
 
 Signal and reference path gains differ by 2%
    The references bench sends I and L2 through their own paths and reads g_r/g_s = 1.020 at tt,

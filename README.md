@@ -35,11 +35,37 @@ production trim procedure is Python.
 
 ## Results
 
-The table holds the figures of the first cut on the schematic at the typical corner. Each figure
-names its bench, run with `signoff sim signoff/phase_adc.toml BENCH --corner tt`. The full set at
-every corner is printed by `make test`, whose last line is the verdict.
+The tables hold the figures of the first cut, all on the schematic, with the run that made each.
+The full set at every corner is printed by `make test`, whose last line is the verdict.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| trim_below | at least 15 ns | 24.18 | 19.44 | 25.54 | schematic | A |
+| trim_above | at least 15 ns | 23.79 | 20.02 | 24.12 | schematic | A |
+| trim_step | at most 2.5 ns | 1.693 | 1.440 | 1.761 | schematic | A |
+| trim_monotonic | at least 0 ns | 1.301 | 0.990 | 1.328 | schematic | A |
+| reference_error | at most 8 mV | 0.79 | not measured in A | 0.46 | schematic | A |
+| offset_before, sigma of 30 seeds | at most 6 mV | 3.42 | | | schematic | A |
+| offset_after, sigma of 30 seeds | at most 2 mV | 1.24 | | | schematic | A |
+| logic_bench | 0 failures, at least 1,000 checked | 0 of 1,075 | | | RTL | B |
+| logic_reset | 0 unknown outputs | 0 | | | RTL | B |
+
+Other figures of the same runs:
+
+| figure | tt | ff_hot | source | run |
+|---|---|---|---|---|
+| trim code chosen by the production procedure | 14 | 12 | schematic | A |
+| tracking lag of a pair | 3.19 ns | 2.95 ns | schematic | A |
+| g_r/g_s, one level through each path (DR5 asks for 1 ± 0.002) | 1.020 | 1.019 | schematic | A |
+| 1 mV of delvto on one comparator input, referred to the inputs, times G (mean of 30 seeds) | 1.010 | | schematic | A |
+| path gain G | 0.811 | | schematic | A |
+
+Run A is `signoff run signoff/phase_adc.toml` in a clean clone of commit 3a621c0, stopped before
+the sectors, gfsk and transition benches had finished, because a warning voided the deck benches and
+the operating point failed at ss_cold. Both are mended since (see the design notes). Run B is
+`signoff sim signoff/phase_adc.toml logic` and `logic_reset` on the same sources. The rows
+transition_22p5, function_corners, function_typical and analog_power have no figure from a finished
+run of the present design yet, and `make test` prints them with the verdict.
 
 ## Ports
 
@@ -111,7 +137,16 @@ The project needs, on the machine:
 | `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
 | `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
 
-CI_TIME
+Simulation cost. One simulated microsecond of the whole macro costs about 110 s of one core (a
+300 ns profile of the whole macro at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are
+the operating point). The delay line takes most of the iterations, because every clock edge ramps
+slowly through its six starved stages, and every kit standard cell is evaluated at every iteration.
+A whole `signoff run` therefore needs about 7 core-hours: 51 µs of sectors and 33 µs of transition
+over the three corners, 26 µs of GFSK at tt, a 32-code trim curve of about 18 core-minutes in each
+of nine trim, references and transition runs, and 30 offset samples. On 8 cores that is about an
+hour, over the 30 minutes aimed at, and the GFSK burst alone runs for close to an hour on one core.
+The wall time of a whole run on 8 cores has not been recorded yet, since no whole run of the present
+design has finished yet.
 
 ## Open items
 
