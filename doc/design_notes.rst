@@ -130,7 +130,7 @@ Operating point of the whole macro
    to ground (the simulator option rshunt, like gmin a convergence aid and no element of the circuit)
    lets the operating point converge. At 1 TOhm it converged at ss_cold with trim code 17 but not
    with code 14, and at 100 GOhm and 10 GOhm with both, so 10 GOhm is used at every corner. It
-   leaks 100 pA a volt, which moves the 0.2 V difference of a 200 fF hold pair by about 5 µV over a
+   leaks 100 pA a volt, which moves the 0.2 V difference of a 200 fF hold pair by about 50 µV over a
    conversion.
 
 Latch at the logic's threshold

@@ -44,7 +44,8 @@ The full set at every corner is printed by `make test`, whose last line is the v
 | trim_above | at least 15 ns | 23.79 | 20.02 | 24.12 | schematic | A |
 | trim_step | at most 2.5 ns | 1.693 | 1.440 | 1.761 | schematic | A |
 | trim_monotonic | at least 0 ns | 1.301 | 0.990 | 1.328 | schematic | A |
-| reference_error | at most 8 mV | 0.79 | not measured in A | 0.46 | schematic | A |
+| reference_error | at most 8 mV | 0.79 | 0.87 (run C) | 0.46 | schematic | A, C |
+| transition_22p5 | at most 0.4 LSB | 0.2 | 0.2 | 0.2 | schematic | D |
 | offset_before, sigma of 30 seeds | at most 6 mV | 3.42 | | | schematic | A |
 | offset_after, sigma of 30 seeds | at most 2 mV | 1.24 | | | schematic | A |
 | logic_bench | 0 failures, at least 1,000 checked | 0 of 1,075 | | | RTL | B |
@@ -57,15 +58,22 @@ Other figures of the same runs:
 | trim code chosen by the production procedure | 14 | 12 | schematic | A |
 | tracking lag of a pair | 3.19 ns | 2.95 ns | schematic | A |
 | g_r/g_s, one level through each path (DR5 asks for 1 ± 0.002) | 1.020 | 1.019 | schematic | A |
+| g_r/g_s at ss_cold | 1.020 | | schematic | C |
 | 1 mV of delvto on one comparator input, referred to the inputs, times G (mean of 30 seeds) | 1.010 | | schematic | A |
 | path gain G | 0.811 | | schematic | A |
 
 Run A is `signoff run signoff/phase_adc.toml` in a clean clone of commit 3a621c0, stopped before
 the sectors, gfsk and transition benches had finished, because a warning voided the deck benches and
 the operating point failed at ss_cold. Both are mended since (see the design notes). Run B is
-`signoff sim signoff/phase_adc.toml logic` and `logic_reset` on the same sources. The rows
-transition_22p5, function_corners, function_typical and analog_power have no figure from a finished
-run of the present design yet, and `make test` prints them with the verdict.
+`signoff sim signoff/phase_adc.toml logic` and `logic_reset` on the same sources. Run C is
+`signoff sim signoff/phase_adc.toml references --corner ss_cold` on commit b11b596. Run D is
+`signoff sim signoff/phase_adc.toml transition` on commit 9f5cf29, which differs from b11b596 only in
+the node shunt of the operating point (1 TOhm there, 10 GOhm now). The transition lies 0.2 LSB late
+at every corner (the last conversion below it is at +0.15 LSB, the first above at +0.25 LSB). That
+is about 7 mV at L1, in the opposite direction to the measured g_r/g_s, so its cause is not
+analysed yet. The rows
+function_corners, function_typical and analog_power have no figure from a finished run yet, and
+`make test` prints them with the verdict.
 
 ## Ports
 
@@ -137,9 +145,9 @@ The project needs, on the machine:
 | `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
 | `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
 
-Simulation cost. One simulated microsecond of the whole macro costs about 110 s of one core (a
+Simulation cost. One simulated microsecond of the whole macro costs 110 to 150 s of one core (a
 300 ns profile of the whole macro at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are
-the operating point). The delay line takes most of the iterations, because every clock edge ramps
+the operating point; the 17 µs sectors run had taken 36 core-minutes and was not finished). The delay line takes most of the iterations, because every clock edge ramps
 slowly through its six starved stages, and every kit standard cell is evaluated at every iteration.
 A whole `signoff run` therefore needs about 7 core-hours: 51 µs of sectors and 33 µs of transition
 over the three corners, 26 µs of GFSK at tt, a 32-code trim curve of about 18 core-minutes in each
