@@ -53,14 +53,13 @@ The full set at every corner is printed by `make test`, whose last line is the v
 
 Other figures of the same runs:
 
-| figure | tt | ff_hot | source | run |
-|---|---|---|---|---|
-| trim code chosen by the production procedure | 14 | 12 | schematic | A |
-| tracking lag of a pair | 3.19 ns | 2.95 ns | schematic | A |
-| g_r/g_s, one level through each path (DR5 asks for 1 ± 0.002) | 1.020 | 1.019 | schematic | A |
-| g_r/g_s at ss_cold | 1.020 | | schematic | C |
-| 1 mV of delvto on one comparator input, referred to the inputs, times G (mean of 30 seeds) | 1.010 | | schematic | A |
-| path gain G | 0.811 | | schematic | A |
+| figure | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|
+| trim code chosen by the production procedure | 14 | 17 | 12 | schematic | A, C |
+| tracking lag of a pair | 3.19 ns | 3.46 ns | 2.95 ns | schematic | A, C |
+| g_r/g_s, one level through each path (DR5 asks for 1 ± 0.002) | 1.020 | 1.020 | 1.019 | schematic | A, C |
+| 1 mV of delvto on one comparator input, referred to the inputs, times G (mean of 30 seeds) | 1.010 | | | schematic | A |
+| path gain G | 0.811 | | | schematic | A |
 
 Run A is `signoff run signoff/phase_adc.toml` in a clean clone of commit 3a621c0, stopped before
 the sectors, gfsk and transition benches had finished, because a warning voided the deck benches and
@@ -71,7 +70,7 @@ the operating point failed at ss_cold. Both are mended since (see the design not
 the node shunt of the operating point (1 TOhm there, 10 GOhm now). The transition lies 0.2 LSB late
 at every corner (the last conversion below it is at +0.15 LSB, the first above at +0.25 LSB). That
 is about 7 mV at L1, in the opposite direction to the measured g_r/g_s, so its cause is not
-analysed yet. The rows
+analysed yet. A repeat of the transition at ss_cold on b11b596 gave 0.2 LSB again. The rows
 function_corners, function_typical and analog_power have no figure from a finished run yet, and
 `make test` prints them with the verdict.
 
