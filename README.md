@@ -144,14 +144,14 @@ The project needs, on the machine:
 | `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
 | `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
 
-Simulation cost. One simulated microsecond of the whole macro costs 110 to 150 s of one core (a
+Simulation cost. One simulated microsecond of the whole macro costs 110 to 170 s of one core (a
 300 ns profile of the whole macro at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are
-the operating point; the 17 µs sectors run had taken 36 core-minutes and was not finished). The delay line takes most of the iterations, because every clock edge ramps
+the operating point; the 17 µs sectors runs had taken 45 core-minutes and were not finished). The delay line takes most of the iterations, because every clock edge ramps
 slowly through its six starved stages, and every kit standard cell is evaluated at every iteration.
 A whole `signoff run` therefore needs about 7 core-hours: 51 µs of sectors and 33 µs of transition
 over the three corners, 26 µs of GFSK at tt, a 32-code trim curve of about 18 core-minutes in each
-of nine trim, references and transition runs, and 30 offset samples. On 8 cores that is about an
-hour, over the 30 minutes aimed at, and the GFSK burst alone runs for close to an hour on one core.
+of nine trim, references and transition runs, and 30 offset samples. On 8 cores that is over an
+hour, over the 30 minutes aimed at, and the GFSK burst alone runs for over an hour on one core.
 The wall time of a whole run on 8 cores has not been recorded yet, since no whole run of the present
 design has finished yet.
 
