@@ -144,9 +144,9 @@ The project needs, on the machine:
 | `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
 | `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
 
-Simulation cost. One simulated microsecond of the whole macro costs 110 to 170 s of one core (a
+Simulation cost. One simulated microsecond of the whole macro costs 110 to over 180 s of one core (a
 300 ns profile of the whole macro at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are
-the operating point; the 17 µs sectors runs had taken 45 core-minutes and were not finished). The delay line takes most of the iterations, because every clock edge ramps
+the operating point; the 17 µs sectors runs had taken 51 core-minutes and were not finished). The delay line takes most of the iterations, because every clock edge ramps
 slowly through its six starved stages, and every kit standard cell is evaluated at every iteration.
 A whole `signoff run` therefore needs about 7 core-hours: 51 µs of sectors and 33 µs of transition
 over the three corners, 26 µs of GFSK at tt, a 32-code trim curve of about 18 core-minutes in each
