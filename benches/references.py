@@ -4,7 +4,7 @@ from phase_adc import macro, ngspice
 from phase_adc.production import trimmed_code
 
 AMPLITUDE = 0.25
-PHASE = math.radians(10.0)
+PHASE = math.radians(22.5)
 PAIR = "xdut.xcore.xpvcn.c{k}{side}"
 GATE = "xdut.xcore.{name}"
 HOLD = "xdut.xcore.xbuf.{name}"
@@ -21,22 +21,26 @@ def body():
     nodes += [GATE.format(name=name) for name in ("gsp", "gsn", "grp", "grn")]
     nodes += [HOLD.format(name=name) for name in ("hip", "hin")]
     lines.append(".save " + " ".join(f"v({node})" for node in nodes))
-    lines.append(f".tran 0.5n {macro.edge(1, 11) * 1e9:.1f}n 0 2n")
+    lines.append(f".tran 0.5n {macro.edge(1, 12, True) * 1e9 + 5:.1f}n 0 2n")
     for k in (1, 2, 3):
         lines.append(f".meas tran level{k} find {difference(PAIR.format(k=k, side='p'), PAIR.format(k=k, side='n'))} at={read}")
 
-    # path gains from one level through each path, inside windows with no comparator firing
+    # path gains at the last decision, held I against the freshly connected L1 at 22.5 degrees
+    # I has settled since slot 7 and L1 only since the falling edge of slot 11, so each gain is read at the
+    # decision, from the end of auto-zero, against its stored value before it first met its follower.
     signal = difference(GATE.format(name="gsp"), GATE.format(name="gsn"))
     reference = difference(GATE.format(name="grp"), GATE.format(name="grn"))
-    before_i, after_i = macro.edge(1, 7, True) - 1e-9, macro.edge(1, 8, True) - 1e-9
-    before_l, after_l = macro.edge(1, 9, True) - 1e-9, macro.edge(1, 10, True) - 1e-9
+    autozero_end = macro.edge(1, 5) - 1e-9
+    connect_i = macro.edge(1, 7, True) - 1e-9
+    connect_l1 = macro.edge(1, 11, True) - 1e-9
+    decide = macro.edge(1, 12, True) - 1e-9
     lines += [
-        f".meas tran held_i find {difference(HOLD.format(name='hip'), HOLD.format(name='hin'))} at={before_i}",
-        f".meas tran signal_before find {signal} at={before_i}",
-        f".meas tran signal_after find {signal} at={after_i}",
-        f".meas tran pair_two find {difference(PAIR.format(k=2, side='p'), PAIR.format(k=2, side='n'))} at={before_l}",
-        f".meas tran reference_before find {reference} at={before_l}",
-        f".meas tran reference_after find {reference} at={after_l}",
+        f".meas tran held_i find {difference(HOLD.format(name='hip'), HOLD.format(name='hin'))} at={connect_i}",
+        f".meas tran pair_one find {difference(PAIR.format(k=1, side='p'), PAIR.format(k=1, side='n'))} at={connect_l1}",
+        f".meas tran signal_zero find {signal} at={autozero_end}",
+        f".meas tran signal_decision find {signal} at={decide}",
+        f".meas tran reference_zero find {reference} at={autozero_end}",
+        f".meas tran reference_decision find {reference} at={decide}",
     ]
     return "\n".join(lines)
 
@@ -45,8 +49,8 @@ def main():
     folder = ngspice.work_folder()
     code = trimmed_code(folder)
     log = ngspice.run(macro.deck("* references after trim", body(), folder, code), "references", folder)
-    names = ["level1", "level2", "level3", "held_i", "signal_before", "signal_after",
-             "pair_two", "reference_before", "reference_after"]
+    names = ["level1", "level2", "level3", "held_i", "pair_one", "signal_zero", "signal_decision",
+             "reference_zero", "reference_decision"]
     found = ngspice.measures(log, names)
 
     errors = {}
@@ -58,8 +62,8 @@ def main():
         print(f"error_l{k}_mv = {errors[k]:.3f}")
     print(f"error_max_mv = {max(abs(value) for value in errors.values()):.3f}")
 
-    signal_gain = (found["signal_after"] - found["signal_before"]) / found["held_i"]
-    reference_gain = (found["reference_after"] - found["reference_before"]) / found["pair_two"]
+    signal_gain = (found["signal_decision"] - found["signal_zero"]) / found["held_i"]
+    reference_gain = (found["reference_decision"] - found["reference_zero"]) / found["pair_one"]
     print(f"signal_gain = {signal_gain:.5f}")
     print(f"reference_gain = {reference_gain:.5f}")
     print(f"gain_ratio = {reference_gain / signal_gain:.5f}")

@@ -69,8 +69,29 @@ Unequal wire on the follower inputs
    difference of about 2% between the paths, ten times the budget of DR5. The mux rail on the signal
    inputs now carries the same 40 µm estimate as the selector rail.
 
+Comparator offset outside the auto-zero
+   The specification has the four-capacitor scheme cancel the comparator's offset as well as the
+   followers', but the comparator gates sit at VAZ during auto-zero, so its own offset is only
+   divided by the path gain. A study on a side branch switched each gate onto the drain of its own
+   input device during auto-zero, with a 2.8 µA tail into two diode-connected NMOS loads, so that
+   each C_AZ would store its input device's threshold. It read 1.31 mV sigma after cancellation over
+   30 seeds (1.24 mV without it), one seed stopped with a time step too small, and 1 mV of delvto on
+   one input still read 0.33 mV. The loads and the latch PMOS take about a quarter of the input
+   pairs' current change, so only about 70% of a threshold is stored, and the latch's own offset
+   (about 0.85 mV of the 1.13 mV sigma at the gates) stays outside the loop. It was not adopted.
+   A scheme that also holds the latch inside the cancellation is still needed.
+
 Delay and drivers
 -----------------
+
+Delay drift over supply and temperature
+   A part keeps the code trimmed at 1.2 V and 27 C. On the ss process that code (14) gives 28.38 ns
+   at 1.2 V and 27 C but 24.48 ns at ss_cold, 3.9 ns early, and the stored levels then read 2.9,
+   5.1 and 6.3 mV high. At ff_hot the levels read 1.8, 3.9 and 5.3 mV low, about 3.7 ns late. The
+   starved part of the delay falls by 22% at ss_cold, of which the supply explains 10%, since the
+   stages ramp at a current set by IBIAS to a trip point near half the supply. The rest comes with
+   the mean step, which falls from 1.57 to 1.21 ns, so the trim units add less delay at low supply
+   and temperature. That part is not analysed yet, and the drift is not mended.
 
 Non-monotonic step from 15 to 16
    With one switch a bit on each stage, an on switch adds about 1.2 fF of its own capacitance that
@@ -140,14 +161,26 @@ Latch at the logic's threshold
    first version named the output as a node inside core, where it is a port, so ngspice ignored it
    with a warning that voids a deck bench.
 
-Signal and reference path gains differ by 2%
-   The references bench sends I and L2 through their own paths and reads g_r/g_s = 1.020 at tt,
-   against the 0.2% of DR5, although the switch sets and the wire estimates on the four follower
-   inputs are now equal. The likely cause is settling, which has not been run on its own yet. The
-   follower outputs carry 0.5 pF kickback shunts and 2.3 pF series capacitors, so a falling output
-   slews at about 2 mV/ns from its 2 µA sink. A step of the size of I (about 0.12 V a side) would
-   then not settle within the 61 ns that the bench allows, while the smaller L2 step would, and that
-   reads as a gain difference. This is not mended yet.
+Reference path not settled at the decision
+   The references bench first read the signal gain in slot 8 and the reference gain in slot 10, each
+   one slot after its input connected, with I at 10 degrees against L2, and found g_r/g_s = 1.020.
+   Saved waveforms at ss_cold and tt showed that neither path settles within the slot it has. The
+   falling follower output slews from its 2 µA sink into the 0.5 pF kickback shunt and the series
+   C_AZ, and then settles with a time constant of about 16 ns, so the gates still move by about
+   0.5 mV/ns when the comparator fires. I stays connected from slot 7 on, so by the last two
+   decisions its path has settled, while each level has had only the one slot since it connected.
+   The bench now reads both gains at the last decision at 22.5 degrees, where the held I meets L1,
+   and finds g_r/g_s = 0.968 at tt, 0.975 at ss_cold and 0.964 at ff_hot. A reference 3% short
+   makes the 22.5 degree transition fall about 0.2 LSB late, which is what the transition bench
+   shows at tt. This is not mended yet. A larger follower current would cost about 5 µW for each
+   extra microampere a follower, and a smaller kickback shunt brings back the offset that it cured.
+
+Sectors deck ran its transient twice
+   A .meas line in a deck whose control section also runs the transient makes batch ngspice run the
+   transient once more after the section ends. The logic's cosimulation cannot be started twice, so
+   the second run went on with the logic detached, printed warnings and a failed power measure, and
+   the sign-off found no figure for the sectors rows. It also doubled the bench's time (58 min at
+   ff_hot). The sectors deck now measures the supply current inside its control section.
 
 Recorded attempts at limits
 ---------------------------

@@ -56,8 +56,10 @@ specification was changed.
      - Costs margin, blocks model_ramp with large switches
      - The same switch set on all four follower inputs (dummies on the signal side), matched wiring,
        capacitance difference under 0.6 fF, gain ratio within 0.2%.
-     - The references bench prints gain_ratio (g_r/g_s) at each corner from one level sent through
-       both paths. Its repeat on the extracted network waits for the network's layout.
+     - The references bench prints gain_ratio (g_r/g_s) at each corner, read at the last decision
+       at 22.5 degrees, where the held I meets L1. It reads 0.964 to 0.975, because the reference path
+       has not settled when the comparator fires, and this is listed as open. The repeat on the
+       extracted network waits for the network's layout.
    * - DR6
      - One starved stage carrying all the trim load needed 48 ns at code 31 while CLK16 stays high for
        31.25 ns, so CLKD stopped for codes 20 to 31.
@@ -79,3 +81,51 @@ specification was changed.
      - Blocks reference_error in the bench
      - Read each pair in slot 4, after CLKD edge 3 and before any selector closes.
      - The references bench reads the three pairs in slot 4 with the followers attached.
+
+Second review
+-------------
+
+A second reading of the plan against the specification, with no simulation, gave three more cases.
+Each held for the plan as written. The table keeps them in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR9
+     - The plan set the trim target at t_lead less the lag. With 25 ns of lead and 2 ns of lag, the
+       switch opens 2 ns before the instant and the pair holds REFCLK from 2 ns before that, so every
+       level is 4 ns early: L1 2.4 mV and L3 5.8 mV high. At -3% amplitude the L1 line of the budget
+       grows from 3.0 to 5.4 mV against the 4.8 mV allowance.
+     - Blocks model_ramp at -3%, costs reference_error margin
+     - The target is t_lead plus the lag, in the plan's timing and in the trim procedure. The first
+       references run had already shown the wrong sign (see DR2).
+     - The trim unit test that picks code 12 for a 2 ns lag and code 9 when the lag's sign is
+       swapped, and the references bench's signed level errors.
+   * - DR10
+     - The specification wants the four-capacitor scheme to cancel follower and comparator offset,
+       but the plan cancels only the followers. The comparator's input pairs (1.5 mV sigma at the
+       follower inputs) stay, and pass the 2 mV row. At -3% amplitude 3.0 of the 4.8 mV are spent,
+       so 1.8 mV remain, 1.2 sigma: more than one part in ten misses 0.4 LSB while every row passes.
+     - Costs yield, hidden by the gated rows
+     - Put the comparator's input devices inside the auto-zero loop, so that each C_AZ also stores
+       its input device's threshold, and add three sigma of the remaining offset to v_os in the
+       model's gated rows.
+     - Not built yet, and listed as open. The offset bench's after_mv (1.24 mV sigma on the first
+       cut) shows the offset that remains. The model rule waits for the model.
+   * - DR11
+     - Every bench trimmed again at its own supply and temperature, but a part is trimmed once and
+       keeps its code. The starved stages ramp at a current set by IBIAS to a trip point near half
+       the supply, so the delay follows the supply, and no budget line held that drift.
+     - Hides a sampling-instant error in every trimmed row
+     - Trim once on each process corner at 1.2 V and 27 C, keep the code at the corner's supply and
+       temperature in the references and transition benches (and the model), and add the drift to
+       the budget.
+     - The references and transition benches print trim_vdd and trim_temp with the code they use.
+       The drift they expose is in the design notes and is listed as open.
+

@@ -105,11 +105,11 @@ def _pwl(low_intervals, stop):
     return " ".join(f"{time:.6e} {value}" for time, value in points)
 
 
-def deck(source_ohms):
+def deck(source_ohms, header=None):
     """Bench deck: REFCLK through `source_ohms` and 200 fF, each pair tracking alone in the slot before
     its instant for two frames, every level read in slot 4 of the second frame."""
     stop = READ + 5e-9
-    lines = [f"pvcn tracking lag, {source_ohms:g} ohm source", ngspice.preamble(),
+    lines = [f"pvcn tracking lag, {source_ohms:g} ohm source", ngspice.preamble(header),
              ngspice.standard_cells("sg13g2_buf_1")]
 
     lines += [
@@ -157,18 +157,19 @@ def deck(source_ohms):
     return "\n".join(lines) + "\n.end\n"
 
 
-def _simulate(source_ohms, name, folder):
-    log = ngspice.run(deck(source_ohms), name, folder)
+def _simulate(source_ohms, name, folder, header):
+    log = ngspice.run(deck(source_ohms, header), name, folder)
     names = [f"instant{k}" for k in PAIRS] + [f"stored{k}{side}" for k in PAIRS for side in "pn"]
     found = ngspice.measures(log, names)
     return ({k: found[f"instant{k}"] for k in PAIRS},
             {k: found[f"stored{k}p"] - found[f"stored{k}n"] for k in PAIRS})
 
 
-def measure_lag(folder=None):
-    """Lag figures of the network at the current corner (run under signoff, cells including pvcn)."""
-    instants, stored = _simulate(SOURCE_OHMS, "lag", folder)
-    low_instants, low_stored = _simulate(LOW_SOURCE_OHMS, "lag_low_source", folder)
+def measure_lag(folder=None, header=None):
+    """Lag figures of the network at the current corner, or under another model header (run under signoff,
+    cells including pvcn)."""
+    instants, stored = _simulate(SOURCE_OHMS, "lag", folder, header)
+    low_instants, low_stored = _simulate(LOW_SOURCE_OHMS, "lag_low_source", folder, header)
     figures = summarize(instants, stored, low_instants, low_stored)
     figures.update({f"instant{k}_ns": (instants[k] - FRAME) * 1e9 for k in PAIRS})
     return figures

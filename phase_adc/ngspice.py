@@ -47,10 +47,11 @@ def work_folder():
     return folder
 
 
-def preamble():
-    """The first lines of every deck: models, corner and the cells under test."""
-    header, netlist = signoff_files()
-    return f'.include "{header}"\n.include "{netlist}"\n'
+def preamble(header=None):
+    """The first lines of every deck: models, corner and the cells under test. A bench may pass a header of
+    its own in place of the corner's."""
+    corner_header, netlist = signoff_files()
+    return f'.include "{header or corner_header}"\n.include "{netlist}"\n'
 
 
 def run(deck, name, folder=None):

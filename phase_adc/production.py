@@ -1,7 +1,9 @@
 """The production trim as run inside the whole-macro benches: delay curve, lag, then the code."""
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from phase_adc import lag, ngspice, trim
 
@@ -11,6 +13,10 @@ PERIODS = 3
 LOGIC_LAG = 0.5e-9
 WORKERS = 2
 PROBES = ["clk16", "clkd", "dly_out", "f1_b"]
+
+# A part is trimmed once, at the tester's supply and temperature, and keeps its code over the whole range.
+TEST_VDD = 1.2
+TEST_TEMP = 27
 
 
 def supply():
@@ -77,9 +83,20 @@ def control(codes, vdd, prefix):
     return "\n".join(lines + [".endc"])
 
 
-def simulate(codes, name, folder, vdd):
-    deck = "\n".join(["* delay trim curve", ngspice.preamble(), clock_path(), control(codes, vdd, name)])
+def simulate(codes, name, folder, vdd, header=None):
+    deck = "\n".join(["* delay trim curve", ngspice.preamble(header), clock_path(), control(codes, vdd, name)])
     ngspice.run(deck, name, folder)
+
+
+def at_test_conditions(header, vdd=TEST_VDD, temp=TEST_TEMP):
+    """The corner's model header with its supply and temperature replaced by the tester's, process unchanged."""
+    replaced = header
+    for pattern, line in ((r"(?im)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}"),
+                          (r"(?im)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}")):
+        replaced, count = re.subn(pattern, line, replaced)
+        if count != 1:
+            raise ngspice.SimulationError(f"the model header holds {count} lines matching {pattern!r}, expected one")
+    return replaced
 
 
 def analyse(table, vdd):
@@ -107,12 +124,14 @@ def analyse(table, vdd):
     return (out[0] - last_pin) * 1e9, (switch[0] - out[0]) * 1e9
 
 
-def measure_curve(folder):
-    """Delay of every code (ns, CLK16 pin to DLY_OUT) and the mean DLY_OUT to F1_B offset (ns)."""
-    vdd = supply()
+def measure_curve(folder, vdd=None, header=None):
+    """Delay of every code (ns, CLK16 pin to DLY_OUT) and the mean DLY_OUT to F1_B offset (ns), at the corner
+    or under another model header and supply."""
+    vdd = supply() if vdd is None else vdd
     groups = [list(range(worker, trim.CODES, WORKERS)) for worker in range(WORKERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        for run in [pool.submit(simulate, codes, f"curve{index}", folder, vdd) for index, codes in enumerate(groups)]:
+        runs = [pool.submit(simulate, codes, f"curve{index}", folder, vdd, header) for index, codes in enumerate(groups)]
+        for run in runs:
             run.result()
     delays, offsets, broken = [], [], []
     for code in range(trim.CODES):
@@ -129,12 +148,22 @@ def measure_curve(folder):
 
 
 def trimmed_code(folder):
-    """Measure the curve and the lag at this corner, pick the code and print how it was chosen."""
-    delays, offset = measure_curve(folder)
-    lag_ns = lag.measure_lag(folder)["lag_ns"]
+    """Trim as production does: curve and lag on this corner's process at the tester's supply and temperature.
+    Prints how the code was chosen; the bench then runs the part at its own corner with that code."""
+    header, _ = ngspice.signoff_files()
+    try:
+        text = header.read_text()
+    except OSError as error:
+        raise ngspice.SimulationError(f"cannot read {header}: {error.strerror}") from None
+    tester = Path(folder) / "test_conditions.spice"
+    tester.write_text(at_test_conditions(text))
+    delays, offset = measure_curve(folder, TEST_VDD, tester)
+    lag_ns = lag.measure_lag(folder, tester)["lag_ns"]
     choice = trim.pick(delays, lag_ns, offset)
     if not choice.in_range:
         raise ngspice.SimulationError(f"trim target {choice.target_ns:.2f} ns lies outside the delay curve")
+    print(f"trim_vdd = {TEST_VDD:g}")
+    print(f"trim_temp = {TEST_TEMP:g}")
     print(f"trim_lag_ns = {lag_ns:.3f}")
     print(f"trim_offset_ns = {offset:.3f}")
     print(f"trim_target_ns = {choice.target_ns:.3f}")

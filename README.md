@@ -124,6 +124,12 @@ switch gate, and picks the code whose delay lies closest to 25 ns plus the lag l
 A curve file has two columns, code and delay in ns. A missing code, a garbled line or a target
 outside the curve is an error, and a falling step is reported.
 
+A part is trimmed once, at 1.2 V and 27 C, and keeps its code over the whole supply and temperature
+range. The references and transition benches do the same: they measure the curve and the lag on
+their corner's process at 1.2 V and 27 C, pick the code, and then run the macro at the corner's own
+supply and temperature with that code (they print trim_vdd, trim_temp and trim_code). The sectors
+and GFSK decks use code 14, which the procedure picks on all three process corners.
+
 ## Tools
 
 The project needs, on the machine:
