@@ -182,6 +182,19 @@ Sectors deck ran its transient twice
    the sign-off found no figure for the sectors rows. It also doubled the bench's time (58 min at
    ff_hot). The sectors deck now measures the supply current inside its control section.
 
+GFSK burst stopped at a slow decision
+   With the 10 GOhm node shunt the GFSK burst at tt stopped 14.74 µs in with 'timestep too small,
+   cause unrecorded'. Saved waveforms of that run show the comparator's tenth-slot decision of
+   frame 14 resolving slowly (outa took about 5 ns to reach half the supply), and the stop came at
+   the instant CMP, falling from the set-reset latch, reached the bridge's single threshold at half
+   the supply. The comparator's latch was the only transistor circuit that drove a logic input
+   directly; every other bridge input is a kit cell's output. A kit buffer on the logic's supply
+   now takes CMP, as the synthesised logic's input cell will, and the burst ran through with no bit
+   error (a copy of the tt deck with that buffer, trapezoidal integration). Two other copies of the
+   same deck are recorded for the cause: trapezoidal integration with its damping factor xmu at
+   0.4 instead of 0.5 stopped the same way earlier, at 10.69 µs, so the stop is not only ringing of
+   the trapezoidal rule.
+
 Recorded attempts at limits
 ---------------------------
 

@@ -4,10 +4,17 @@
 xcore VDDA VSSA IBIAS VCM IP IN QP QN REFP REFN CLK16 RST_N TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + DLY_OUT CLKB CMP LTRK LAZ LSVCM LSI LSQ LRVCM LR1P LR1N LR2P LR2N LR3P LR3N LE1 LE2 LE3 LCMP core
 
+* the logic's input cell for the decision
+* The comparator's set-reset latch is the only transistor circuit of the macro that drives the logic
+* directly; every other logic input already comes from a kit cell. A kit buffer on the logic's
+* supply takes the decision, as the synthesised logic's input cell will, and gives the bridge a
+* standard cell's edge instead of a slow decision's.
+xcmpbuf CMP_L CMP VDDD VSSD sg13g2_buf_1 ; smallest kit buffer, 2 fF on the latch output
+
 * sar logic, cosimulated
 * The bridges stand for the logic's own input and output cells, so their delays are set
 * explicitly instead of the 1 ns defaults.
-asense [CLKB RST_N SYNC CMP] [dclk drst dsync dcmp] sar_sense
+asense [CLKB RST_N SYNC CMP_L] [dclk drst dsync dcmp] sar_sense
 asar [dclk drst dsync dcmp] [dtrk daz dsvcm dsi dsq drvcm dr1p dr1n dr2p dr2n dr3p dr3n de1 de2 de3 dcmpclk
 + ddout3 ddout2 ddout1 ddout0 dvalid] sar_logic
 adrive [dtrk daz dsvcm dsi dsq drvcm dr1p dr1n dr2p dr2n dr3p dr3n de1 de2 de3 dcmpclk]
