@@ -35,44 +35,49 @@ production trim procedure is Python.
 
 ## Results
 
-The tables hold the figures of the first cut, all on the schematic, with the run that made each.
+The tables hold the figures of the first cut, all on the schematic. Run E made every figure below
+except the logic rows (run B, which E repeated with the same figures): it is `.ci/run` on a clean
+clone of commit 8ed6e87, which runs `make test` and so `signoff run signoff/phase_adc.toml` whole.
 The full set at every corner is printed by `make test`, whose last line is the verdict.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_below | at least 15 ns | 24.18 | 19.44 | 25.54 | schematic | A |
-| trim_above | at least 15 ns | 23.79 | 20.02 | 24.12 | schematic | A |
-| trim_step | at most 2.5 ns | 1.693 | 1.440 | 1.761 | schematic | A |
-| trim_monotonic | at least 0 ns | 1.301 | 0.990 | 1.328 | schematic | A |
-| reference_error | at most 8 mV | 0.79 | 0.87 (run C) | 0.46 | schematic | A, C |
-| transition_22p5 | at most 0.4 LSB | 0.2 | 0.2 | 0.2 | schematic | D |
-| offset_before, sigma of 30 seeds | at most 6 mV | 3.42 | | | schematic | A |
-| offset_after, sigma of 30 seeds | at most 2 mV | 1.24 | | | schematic | A |
-| logic_bench | 0 failures, at least 1,000 checked | 0 of 1,075 | | | RTL | B |
-| logic_reset | 0 unknown outputs | 0 | | | RTL | B |
+| trim_below | at least 15 ns | 24.22 | 19.40 | 25.54 | schematic | E |
+| trim_above | at least 15 ns | 23.81 | 19.83 | 24.06 | schematic | E |
+| trim_step | at most 2.5 ns | 1.710 | 1.657 | 1.888 | schematic | E |
+| trim_monotonic | at least 0 ns | 1.278 | 0.984 | 1.336 | schematic | E |
+| reference_error | at most 8 mV | 0.98 | 6.34 | 5.32 | schematic | E |
+| transition_22p5 | at most 0.4 LSB | 0.2 | 0.1 | 0.3 | schematic | E |
+| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | schematic | E |
+| function_typical, bit errors of the 24-bit GFSK burst | 0 | 0 | | | schematic | E |
+| analog_power | at most 36 µW | 27.40 | (20.15) | (40.93) | schematic | E |
+| offset_before, sigma of 30 seeds | at most 6 mV | 3.42 | | | schematic | E |
+| offset_after, sigma of 30 seeds | at most 2 mV | 1.23 | | | schematic | E |
+| logic_bench | 0 failures, at least 1,000 checked | 0 of 1,075 | | | RTL | B, E |
+| logic_reset | 0 unknown outputs | 0 | | | RTL | B, E |
 
-Other figures of the same runs:
+The analog_power row is judged at tt; the bracketed figures at the other corners are printed by the
+same deck. Its stretch goal of 18 µW is not met.
+
+Other figures of the same run:
 
 | figure | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
-| trim code chosen by the production procedure | 14 | 17 | 12 | schematic | A, C |
-| tracking lag of a pair | 3.19 ns | 3.46 ns | 2.95 ns | schematic | A, C |
-| g_r/g_s, one level through each path (DR5 asks for 1 ± 0.002) | 1.020 | 1.020 | 1.019 | schematic | A, C |
-| 1 mV of delvto on one comparator input, referred to the inputs, times G (mean of 30 seeds) | 1.010 | | | schematic | A |
-| path gain G | 0.811 | | | schematic | A |
+| trim code picked by the production procedure at 1.2 V and 27 C, kept at the corner | 14 | 14 | 14 | schematic | E |
+| tracking lag of a pair at 1.2 V and 27 C | 3.149 ns | 3.530 ns | 2.875 ns | schematic | E |
+| signed level errors L1, L2, L3 | +0.79, +0.98, +0.95 mV | +2.94, +5.08, +6.34 mV | −1.85, −3.86, −5.32 mV | schematic | E |
+| g_r/g_s at the last decision (DR5 asks for 1 ± 0.002) | 0.968 | 0.975 | 0.964 | schematic | E |
+| 1 mV of delvto on one comparator input, referred to the inputs, times G | 1.014 (mean of 30 seeds) | | | schematic | E |
+| path gain G (mean of 30 seeds) | 0.811 | | | schematic | E |
 
-Run A is `signoff run signoff/phase_adc.toml` in a clean clone of commit 3a621c0, stopped before
-the sectors, gfsk and transition benches had finished, because a warning voided the deck benches and
-the operating point failed at ss_cold. Both are mended since (see the design notes). Run B is
-`signoff sim signoff/phase_adc.toml logic` and `logic_reset` on the same sources. Run C is
-`signoff sim signoff/phase_adc.toml references --corner ss_cold` on commit b11b596. Run D is
-`signoff sim signoff/phase_adc.toml transition` on commit 9f5cf29, which differs from b11b596 only in
-the node shunt of the operating point (1 TOhm there, 10 GOhm now). The transition lies 0.2 LSB late
-at every corner (the last conversion below it is at +0.15 LSB, the first above at +0.25 LSB). That
-is about 7 mV at L1, in the opposite direction to the measured g_r/g_s, so its cause is not
-analysed yet. A repeat of the transition at ss_cold on b11b596 gave 0.2 LSB again. The rows
-function_corners, function_typical and analog_power have no figure from a finished run yet, and
-`make test` prints them with the verdict.
+Run B is `signoff sim signoff/phase_adc.toml logic` and `logic_reset` on commit 3a621c0.
+
+The levels at ss_cold and ff_hot carry the drift of the delay from the 1.2 V, 27 C trim to the
+corner's own supply and temperature (about −3.9 ns at ss_cold and +3.7 ns at ff_hot), which the
+design notes explain and signoff/pending lists as delay_drift. g_r/g_s misses DR5's ±0.2%,
+because each level has one slot to settle through its follower while the held I has five; this
+is listed as gain_ratio. At tt a reference 3% short accounts for the 0.2 LSB by which the 22.5
+degree transition falls late.
 
 ## Ports
 
@@ -150,16 +155,16 @@ The project needs, on the machine:
 | `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
 | `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
 
-Simulation cost. One simulated microsecond of the whole macro costs 110 to over 180 s of one core (a
-300 ns profile of the whole macro at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are
-the operating point; the 17 µs sectors runs had taken 51 core-minutes and were not finished). The delay line takes most of the iterations, because every clock edge ramps
-slowly through its six starved stages, and every kit standard cell is evaluated at every iteration.
-A whole `signoff run` therefore needs about 7 core-hours: 51 µs of sectors and 33 µs of transition
-over the three corners, 26 µs of GFSK at tt, a 32-code trim curve of about 18 core-minutes in each
-of nine trim, references and transition runs, and 30 offset samples. On 8 cores that is over an
-hour, over the 30 minutes aimed at, and the GFSK burst alone runs for over an hour on one core.
-The wall time of a whole run on 8 cores has not been recorded yet, since no whole run of the present
-design has finished yet.
+Simulation cost. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
+(a 300 ns profile at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are the operating
+point; in run E the 16 µs sectors deck took 42 to 50 minutes a corner and the 26 µs GFSK burst 70
+minutes, with all eight cores busy). The delay line takes most of the iterations, because every
+clock edge ramps slowly through its six starved stages, and every kit standard cell is evaluated at
+every iteration. The whole of run E (`.ci/run`, empty HOME, 8 cores) took 84 minutes of wall time,
+over the 30 minutes aimed at. The GFSK burst sets it: it started 14 minutes in, when the first
+runs freed a core, and then ran for 70 minutes on one core. The three sectors runs, the trim curves
+(32 codes in each of the nine trim, references and transition runs) and the 30 offset samples
+filled the other cores within the first hour.
 
 ## Open items
 
