@@ -187,18 +187,20 @@ GFSK burst stopped at a slow decision
    cause unrecorded'. Saved waveforms of that run show the comparator's tenth-slot decision of
    frame 14 resolving slowly (outa took about 5 ns to reach half the supply), and the stop came at
    the instant CMP, falling from the set-reset latch, reached the bridge's single threshold at half
-   the supply. The comparator's latch was the only transistor circuit that drove a logic input
-   directly; every other bridge input is a kit cell's output. A kit buffer on the logic's supply
+   the supply. The comparator's latch was the only hand-made circuit that drove a logic input; in
+   the benches every other bridge input is a kit cell's output. A kit buffer on the logic's supply
    now takes CMP, as the synthesised logic's input cell will, and the burst ran through with no bit
    error (a copy of the tt deck with that buffer, trapezoidal integration, about 62 minutes). Two
    other copies of the deck without the buffer bear on the cause. Gear integration ran through with
    no bit error but took about 87 minutes on a loaded machine. Trapezoidal integration with its
    damping factor xmu at 0.4 instead of 0.5 stopped with the same message, earlier, at 10.69 µs,
    where no decision was being made. The stop thus looks like a weakness of the trapezoidal rule in
-   this circuit rather than a fault of the latch, and a slow decision is one place where it showed; the buffer keeps the faster rule and is the circuit the
-   logic has anyway. The whole sign-off run of commit 8ed6e87 (run E in the section Results of the
-   overview, "fosco-phase: 4-bit phase-domain ADC macro for IHP SG13G2") then ran every
-   whole-macro bench with the buffer, the GFSK burst again with no bit error.
+   this circuit rather than a fault of the latch, and a slow decision is one place where it showed.
+   The buffer keeps the faster rule and is the circuit the logic has anyway, but it does not remove
+   that weakness: if another run stops the same way, gear integration for all benches (about 15%
+   slower) is the general remedy. The whole sign-off run of commit 8ed6e87 (run E in the section
+   Results of the overview, "fosco-phase: 4-bit phase-domain ADC macro for IHP SG13G2") then ran
+   every whole-macro bench with the buffer, the GFSK burst again with no bit error.
 
 Recorded attempts at limits
 ---------------------------

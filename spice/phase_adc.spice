@@ -5,8 +5,8 @@ xcore VDDA VSSA IBIAS VCM IP IN QP QN REFP REFN CLK16 RST_N TEST TRIM0 TRIM1 TRI
 + DLY_OUT CLKB CMP LTRK LAZ LSVCM LSI LSQ LRVCM LR1P LR1N LR2P LR2N LR3P LR3N LE1 LE2 LE3 LCMP core
 
 * the logic's input cell for the decision
-* The comparator's set-reset latch is the only transistor circuit of the macro that drives the logic
-* directly; every other logic input already comes from a kit cell. A kit buffer on the logic's
+* The comparator's set-reset latch is the only hand-made circuit of the macro that drives the logic;
+* CLKB comes from a kit cell in drivers, and RST_N and SYNC are pins. A kit buffer on the logic's
 * supply takes the decision, as the synthesised logic's input cell will, and gives the bridge a
 * standard cell's edge instead of a slow decision's.
 xcmpbuf CMP_L CMP VDDD VSSD sg13g2_buf_1 ; smallest kit buffer, 2 fF on the latch output

@@ -30,7 +30,7 @@ production trim procedure is Python.
 | delay | spice/delay.spice | six current-starved stages with restoring inverters, 31 identical trim units spread over the stages |
 | drivers | spice/drivers.spice | kit standard cells: CLK16 input buffer, CLKD flip-flops for F1..F3, break-before-make switch drivers, DLY_OUT gate |
 | core | spice/core.spice | instances of the five leaves and the wire loads between them |
-| phase_adc | spice/phase_adc.spice | core and the SAR logic, which is cosimulated in Icarus through d_cosim |
+| phase_adc | spice/phase_adc.spice | core, a kit buffer taking the comparator's decision, and the SAR logic, which is cosimulated in Icarus through d_cosim |
 | SAR logic | rtl/sar_ctrl.sv | frame counter aligned by SYNC, slot table, SAR register, DOUT and VALID |
 
 ## Results
