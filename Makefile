@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/phase_adc.toml
+CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)))
 STAMP := build/.installed
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+DRAWN := pvcn
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all gfsk test logic install clean
+.PHONY: all gfsk test logic layout install clean
 
 all: gfsk
 
@@ -21,15 +24,20 @@ build/sar_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
 
-gfsk: install logic
-	signoff sim $(CONFIG) gfsk --corner tt
-	@cat build/signoff/phase_adc.sim.gfsk/spec/gfsk/tt/post.log
+layout: $(DRAWN:%=build/layout/%.gds)
 
-test: install logic
+# magic writes the generated device cells beside the script's working folder, so it runs in a folder of its own
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< $(CURDIR)/$@ </dev/null
+
+gfsk: install logic layout
+	signoff sim $(CONFIG) gfsk --corner tt
+
+test: install logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,35 +1,23 @@
 import math
 import os
 
-from phase_adc import macro, ngspice, readout, transition
+from benches import segments
+from phase_adc import macro, ngspice, transition
 from phase_adc.production import trimmed_code
 
-FRAMES = range(1, 11)
-
-
-def body(phases):
-    stop = macro.edge(FRAMES[-1], 13) + 60e-9
-    return "\n".join([
-        macro.phase_steps([math.radians(value) for value in phases]),
-        ".save v(valid) v(dout3) v(dout2) v(dout1) v(dout0)",
-        f".tran 0.5n {stop * 1e9:.1f}n 0 2n",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata transition_codes.txt v(valid) v(dout3) v(dout2) v(dout1) v(dout0)",
-        ".endc",
-    ])
+SEGMENTS = 2
 
 
 def main():
     folder = ngspice.work_folder()
     code = trimmed_code(folder)
-    phases = transition.phases()
-    ngspice.run(macro.deck("* 22.5 degree transition after trim", body(phases), folder, code), "transition", folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    found = readout.conversions(folder / "transition_codes.txt", vdd / 2)
-    codes = [found.get(frame) for frame in FRAMES]
+    phases = transition.phases()
+    frames = len(phases) // SEGMENTS
+    sources = [macro.phase_steps([math.radians(value) for value in phases[start:start + frames]])
+               for start in range(0, len(phases), frames)]
+    results = segments.run("transition", sources, frames, folder, code, vdd)
+    codes = [found.get(frame) for found, _ in results for frame in range(1, frames + 1)]
     for phase, value in zip(phases, codes):
         print(f"phase {phase:.3f} deg: code {value}")
     position, error = transition.locate(codes)

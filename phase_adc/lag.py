@@ -95,20 +95,41 @@ def summarize(instants, stored, low_instants, low_stored):
     return figures
 
 
-def _pwl(low_intervals, stop):
-    """PWL text of a logic input that is high except in the given (start, end) intervals."""
-    points = [(0.0, "{vdd}")]
+def _pwl(low_intervals, stop, idle="{vdd}", active="0"):
+    """PWL text of a logic input that is high (idle) except in the given (start, end) intervals."""
+    points = [(0.0, idle)]
     for start, end in low_intervals:
-        points += [(start - EDGE / 2, "{vdd}"), (start + EDGE / 2, "0"),
-                   (end - EDGE / 2, "0"), (end + EDGE / 2, "{vdd}")]
-    points.append((stop, "{vdd}"))
+        points += [(start - EDGE / 2, idle), (start + EDGE / 2, active),
+                   (end - EDGE / 2, active), (end + EDGE / 2, idle)]
+    points.append((stop, idle))
     return " ".join(f"{time:.6e} {value}" for time, value in points)
 
 
-def deck(source_ohms, header=None):
+# selector sequence after READ: the follower inputs return to VCM, then one level connects
+SELECTIONS = (("r1p_b", 1, 1), ("r1n_b", 1, -1), ("r2p_b", 2, 1), ("r2n_b", 2, -1), ("r3p_b", 3, 1),
+              ("r3n_b", 3, -1))
+SELECT_SLOT = 60e-9
+SELECT_SETTLE = 20e-9
+
+
+def selection_window(index):
+    """(connect, read) times of the index-th selection after READ."""
+    start = READ + 5e-9 + index * SELECT_SLOT
+    return start + SELECT_SETTLE, start + SELECT_SLOT - 2e-9
+
+
+# a level is last used in slot 12, eight slots after it is read
+HELD = READ + 8 * SLOT
+
+
+def deck(source_ohms, header=None, shift=0.0, select=False, hold=False):
     """Bench deck: REFCLK through `source_ohms` and 200 fF, each pair tracking alone in the slot before
-    its instant for two frames, every level read in slot 4 of the second frame."""
-    stop = READ + 5e-9
+    its instant for two frames, every level read in slot 4 of the second frame. `shift` moves every
+    sampling edge later. With `select`, the selector then connects each stored level in turn; with
+    `hold`, every level is read again at HELD with the selector idle."""
+    if select and hold:
+        raise ValueError("a deck either selects the levels or holds them")
+    stop = (selection_window(len(SELECTIONS))[0] if select else HELD if hold else READ) + 5e-9
     lines = [f"pvcn tracking lag, {source_ohms:g} ohm source", ngspice.preamble(header),
              ngspice.standard_cells("sg13g2_buf_1")]
 
@@ -131,14 +152,27 @@ def deck(source_ohms, header=None):
     for k in PAIRS:
         intervals = []
         for frame in (FRAME - 1 / FREQUENCY, FRAME):
-            intervals.append((frame + (k - 1) * SLOT + BREAK, frame + k * SLOT))
+            intervals.append((frame + (k - 1) * SLOT + BREAK + shift, frame + k * SLOT + shift))
         lines.append(f"vf{k} f{k}_drive 0 pwl({_pwl(intervals, stop)})")
         lines.append(f"xf{k} f{k}_b f{k}_drive vdda vssa sg13g2_buf_1")
 
     # selector: follower inputs held at VCM, every level switch open
-    lines.append("xrvcm rvcm_b vssa vdda vssa sg13g2_buf_1")
-    for name in ("r1p_b", "r1n_b", "r2p_b", "r2n_b", "r3p_b", "r3n_b"):
-        lines.append(f"x{name[:-2]} {name} vdda vdda vssa sg13g2_buf_1")
+    if not select:
+        lines.append("xrvcm rvcm_b vssa vdda vssa sg13g2_buf_1")
+        for name, _, _ in SELECTIONS:
+            lines.append(f"x{name[:-2]} {name} vdda vdda vssa sg13g2_buf_1")
+    else:
+        # each level switch closes BREAK after the zero switch opens, and opens before it closes again
+        zero, windows = [], {}
+        for index, (name, _, _) in enumerate(SELECTIONS):
+            connect, read = selection_window(index)
+            zero.append((connect - BREAK, read + 2e-9))
+            windows[name] = [(connect, read + 2e-9 - BREAK)]
+        lines.append(f"vrvcm rvcm_drive 0 pwl({_pwl(zero, stop, idle='0', active='{vdd}')})")
+        lines.append("xrvcm rvcm_b rvcm_drive vdda vssa sg13g2_buf_1")
+        for name, _, _ in SELECTIONS:
+            lines.append(f"v{name[:-2]} {name[:-2]}_drive 0 pwl({_pwl(windows[name], stop)})")
+            lines.append(f"x{name[:-2]} {name} {name[:-2]}_drive vdda vssa sg13g2_buf_1")
     lines += [f"xloadp rp vssa cparasitic c={FOLLOWER_LOAD}",
               f"xloadn rn vssa cparasitic c={FOLLOWER_LOAD}"]
 
@@ -147,13 +181,23 @@ def deck(source_ohms, header=None):
 
     lines.append("")
     lines.append(".save " + " ".join([f"v(f{k}_b)" for k in PAIRS]
-                                     + [f"v(xpvcn.c{k}{side})" for k in PAIRS for side in "pn"]))
+                                     + [f"v(xpvcn.c{k}{side})" for k in PAIRS for side in "pn"]
+                                     + (["v(rp)", "v(rn)"] if select else [])))
     lines.append(f".tran 50p {stop:.6e} 0 0.5n")
     for k in PAIRS:
         after = FRAME + (k - 1) * SLOT + 5e-9
         lines.append(f".meas tran instant{k} when v(f{k}_b)={{vdd/2}} rise=1 td={after:.6e}")
         for side in "pn":
             lines.append(f".meas tran stored{k}{side} find v(xpvcn.c{k}{side}) at={READ:.6e}")
+            if hold:
+                lines.append(f".meas tran held{k}{side} find v(xpvcn.c{k}{side}) at={HELD:.6e}")
+    if select:
+        for index, (name, k, _) in enumerate(SELECTIONS):
+            read = selection_window(index)[1]
+            lines.append(f".meas tran selected_{name[:-2]} find par('v(rp)-v(rn)') at={read:.6e}")
+            lines.append(f".meas tran pair_{name[:-2]} find par('v(xpvcn.c{k}p)-v(xpvcn.c{k}n)') at={read:.6e}")
+        connect = selection_window(0)[0]
+        lines.append(f".meas tran selected_zero find par('v(rp)-v(rn)') at={connect - 2 * BREAK:.6e}")
     return "\n".join(lines) + "\n.end\n"
 
 

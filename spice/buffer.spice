@@ -1,4 +1,4 @@
-.subckt buffer VDDA VSSA IBIAS NBD VCM IP IN QP QN RP RN TRK_B SVCM_B SI_B SQ_B AZ AZ_B GSP GSN GRP GRN
+.subckt buffer VDDA VSSA IBIAS NBD VCM IP IN QP QN RP RN TRK_B SVCM_B SI_B SQ_B AZ AZ_B BOOST GSP GSN GRP GRN
 * bias mirror
 XMREF IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA reference, long for mirror matching
 XRBF IBIAS nbf VSSA rhigh w=0.5u l=75u ; about 220 kohm, filters the follower bias
@@ -14,47 +14,60 @@ XCAZD vaz VSSA cap_cmim w=20u l=20u ; 0.6 pF decoupling
 XWAZ vaz VSSA cparasitic c=5f ; 50 um line to the four switches
 
 * track and hold
-XMTIP hip TRK_B IP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch as the mux
-XMTIN hin TRK_B IN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch as the mux
-XMTQP hqp TRK_B QP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch as the mux
-XMTQN hqn TRK_B QN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch as the mux
+XMTIP hip TRK_B IP VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTIN hin TRK_B IN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTQP hqp TRK_B QP VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTQN hqn TRK_B QN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XITRK trk TRK_B VDDA VSSA sg13g2_inv_1 ; smallest kit inverter for the dummies
+XMJIP hip trk hip VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
+XMJIN hin trk hin VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
+XMJQP hqp trk hqp VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
+XMJQN hqn trk hqn VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
 XCHIP hip VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHIN hin VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHQP hqp VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHQN hqn VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
-XWHIP hip VSSA cparasitic c=1f ; 10 um to the mux
-XWHIN hin VSSA cparasitic c=1f ; 10 um to the mux
-XWHQP hqp VSSA cparasitic c=1f ; 10 um to the mux
-XWHQN hqn VSSA cparasitic c=1f ; 10 um to the mux
+XWHIP hip VSSA cparasitic c=7f ; as a pair node of the drawn network
+XWHIN hin VSSA cparasitic c=7f ; as a pair node of the drawn network
+XWHQP hqp VSSA cparasitic c=7f ; as a pair node of the drawn network
+XWHQN hqn VSSA cparasitic c=7f ; as a pair node of the drawn network
+
+* hold dummies
+* A network pair node carries two selectors and 2 fF of wire, a hold node one mux switch and 1 fF, which made
+* g_r/g_s read 0.14% high. The dummy has both channel ends on the hold node, so it adds a terminal and no leak.
+XMDHIP hip VDDA hip VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1 um selector terminal
+XMDHIN hin VDDA hin VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1 um selector terminal
+XMDHQP hqp VDDA hqp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1 um selector terminal
+XMDHQN hqn VDDA hqn VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1 um selector terminal
 
 * input mux onto the signal followers
-XMSVP sp SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSIP sp SI_B hip VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSQP sp SQ_B hqp VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSVN sn SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSIN sn SI_B hin VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSQN sn SQ_B hqn VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSVP sp SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSIP sp SI_B hip VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSQP sp SQ_B hqp VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSVN sn SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSIN sn SI_B hin VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSQN sn SQ_B hqn VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
 
 * dummies
 * Four off switches on sp and sn give them the seven switch terminals that the network's selector puts on RP and RN.
-XMDP1 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP2 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP3 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP4 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN1 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN2 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN3 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN4 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XWSP sp VSSA cparasitic c=5f ; 10 um plus the 40 um rail along seven switches, as RP in the network
-XWSN sn VSSA cparasitic c=5f ; 10 um plus the 40 um rail along seven switches, as RN in the network
+XMDP1 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP2 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP3 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP4 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN1 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN2 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN3 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN4 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XWSP sp VSSA cparasitic c=41.6f ; as RP, the drawn network's 40.6 fF and the 1 fF line below
+XWSN sn VSSA cparasitic c=41.6f ; as RN, the drawn network's 40.6 fF and the 1 fF line below
 XWRP RP VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 XWRN RN VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 
 * source followers
-XMFSP VDDA sp fsp VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 um2, 1.4 mV vth sigma
-XMFSN VDDA sn fsn VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 um2, 1.4 mV vth sigma
-XMFRP VDDA RP frp VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 um2, 1.4 mV vth sigma
-XMFRN VDDA RN frn VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 um2, 1.4 mV vth sigma
+XMFSP VDDA sp fsp VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.68u pd=17.68u ; 8 um2 for 1.4 mV vth sigma, wide for gm and a small Cgs
+XMFSN VDDA sn fsn VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.68u pd=17.68u ; 8 um2 for 1.4 mV vth sigma, wide for gm and a small Cgs
+XMFRP VDDA RP frp VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.68u pd=17.68u ; 8 um2 for 1.4 mV vth sigma, wide for gm and a small Cgs
+XMFRN VDDA RN frn VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=17.68u pd=17.68u ; 8 um2 for 1.4 mV vth sigma, wide for gm and a small Cgs
 XMBSP fsp nbf VSSA VSSA sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; two reference fingers for 2 uA
 XMBSN fsn nbf VSSA VSSA sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; two reference fingers for 2 uA
 XMBRP frp nbf VSSA VSSA sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; two reference fingers for 2 uA
@@ -64,13 +77,27 @@ XWFSN fsn VSSA cparasitic c=2f ; 20 um to the caps
 XWFRP frp VSSA cparasitic c=2f ; 20 um to the caps
 XWFRN frn VSSA cparasitic c=2f ; 20 um to the caps
 
+* sink boost
+* BOOST adds a resistor sink from the rising edge before each comparator firing to the firing edge, so
+* every level and every return to VCM settles at about 4 uA, and auto-zero ends with the same current.
+* A resistor puts no charge on a bias line when it is switched. Its current follows the output level,
+* which matches at a threshold, where each signal follower sits at the level of its reference follower.
+XRKSP fsp ksp VSSA rhigh w=0.5u l=85u ; 280 kohm, 0.05% residue at ss_cold
+XRKSN fsn ksn VSSA rhigh w=0.5u l=85u ; 280 kohm, 0.05% residue at ss_cold
+XRKRP frp krp VSSA rhigh w=0.5u l=85u ; 280 kohm, 0.05% residue at ss_cold
+XRKRN frn krn VSSA rhigh w=0.5u l=85u ; 280 kohm, 0.05% residue at ss_cold
+XMKSP ksp BOOST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few kohm against 280 kohm
+XMKSN ksn BOOST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few kohm against 280 kohm
+XMKRP krp BOOST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few kohm against 280 kohm
+XMKRN krn BOOST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few kohm against 280 kohm
+
 * kickback shunts
 * When the comparator fires, its tail lifts the floating gates and the follower outputs by about 170 mV,
 * which cuts the followers off. Without these caps the four sinks recover unequally and add about 1 mV of offset.
-XCFSP fsp VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF cuts the kick to a tenth
-XCFSN fsn VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF cuts the kick to a tenth
-XCFRP frp VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF cuts the kick to a tenth
-XCFRN frn VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF cuts the kick to a tenth
+XCFSP fsp VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF, the output still rises about 100 mV at the kick
+XCFSN fsn VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF, the output still rises about 100 mV at the kick
+XCFRP frp VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF, the output still rises about 100 mV at the kick
+XCFRN frn VSSA cap_cmim w=18.3u l=18.3u ; 0.5 pF, the output still rises about 100 mV at the kick
 
 * series caps, top plate on the floating gate
 XCSSP GSP fsp cap_cmim w=39u l=39u ; 2.3 pF, over 4x the evaluating comparator gate

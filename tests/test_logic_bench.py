@@ -51,7 +51,22 @@ def test_reset_test_passes(tmp_path):
 LOGIC_SLIPS = {
     "mapping of the lower half plane": ("4'd15 - {1'b0", "4'd16 - {1'b0"),
     "missing SYNC left aligned": ("end else if (slot == 4'd0) aligned <= 1'b0;", "end"),
-    "first SYNC after reset trusted": ("aligned <= seen && slot == 4'd0;", "aligned <= slot == 4'd0;"),
+    "first SYNC after reset trusted": pytest.param(
+        ("aligned <= seen && slot == 4'd0;", "aligned <= slot == 4'd0;"),
+        marks=pytest.mark.xfail(strict=True, reason="a listed miss: the frame of the first SYNC now searches the "
+                                "offset code and never sets VALID, so this slip no longer changes any output")),
+    "search frame converts": pytest.param(
+        ("if (!search) case (next_slot)", "case (next_slot)"),
+        marks=pytest.mark.xfail(strict=True, reason="a listed miss: VALID stays low in that frame all the same, and "
+                                "the bench does not hold DOUT still between VALID pulses, since unaligned frames "
+                                "also update it")),
+    "counter steps at three": ("cmp && count == -4'sd3", "cmp && count == -4'sd2"),
+    "search keeps the wrong bit": ("if (cmp) ofs[trial] <= 1'b0;", "if (!cmp) ofs[trial] <= 1'b0;"),
+    "delay gate open in slot 3": ("gate     <= slot >= 4'd14 || slot <= 4'd2;", "gate     <= slot >= 4'd14 || slot <= 4'd3;"),
+    "boost ends a slot early": ("boost        <= next_slot >= 4'd3 && next_slot <= 4'd12;",
+                                "boost        <= next_slot >= 4'd3 && next_slot <= 4'd11;"),
+    "auto-zero one slot long": ("az    <= next_slot >= 4'd13 || next_slot <= 4'd3;",
+                                "az    <= next_slot >= 4'd13 || next_slot <= 4'd4;"),
     "odd levels swapped": ("window_odd && m[2:1] == 2'b01, window_level && !m[2], window_odd && m[2:1] == 2'b00",
                            "window_odd && m[2:1] == 2'b00, window_level && !m[2], window_odd && m[2:1] == 2'b01"),
     "track one slot long": ("trk   <= next_slot >= 4'd13 || next_slot <= 4'd3;",
@@ -62,12 +77,14 @@ RESET_SLIPS = {
     "dout": ("      dout  <= 4'd0;\n", ""),
     "frame count": ("      slot      <= 4'd0;\n", ""),
     "Q window": ("      window_q     <= 1'b0;\n", ""),
+    "offset code": ("      ofs   <= 7'd64;\n      count <= 4'sd0;\n    end else if (search && next_slot == 4'd4)",
+                    "    end else if (search && next_slot == 4'd4)"),
 }
 
 
-@pytest.mark.parametrize("slip", LOGIC_SLIPS, ids=list(LOGIC_SLIPS))
+@pytest.mark.parametrize("slip", LOGIC_SLIPS.values(), ids=list(LOGIC_SLIPS))
 def test_logic_bench_catches_a_slip(tmp_path, slip):
-    rtl = planted(tmp_path, *LOGIC_SLIPS[slip])
+    rtl = planted(tmp_path, *slip)
     code, figures, output = run_bench("benches.logic", tmp_path / "run", rtl)
     assert code == 0, output
     assert figures["failures"] > 0

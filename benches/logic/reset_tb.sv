@@ -11,7 +11,7 @@ module reset_tb;
   localparam int SHOWN = 20;
 
   localparam int COPIES = 4;
-  localparam int WIDTH = 21;
+  localparam int WIDTH = 30;
 
   logic                    clk, sync, cmp;
   logic [COPIES-1:0]       rst_n;
@@ -20,8 +20,9 @@ module reset_tb;
   // each copy leaves reset at its own instant, because which missing reset shows at the outputs
   // depends on the SYNC level and the clock phase at release
   for (genvar c = 0; c < COPIES; c++) begin : copy
-    logic       trk, az, svcm, si, sq, rvcm, cmp_clk, valid;
+    logic       trk, az, svcm, si, sq, rvcm, cmp_clk, gate, boost, valid;
     logic [3:1] rpos, rneg, track;
+    logic [6:0] ofs;
     logic [3:0] dout;
 
     sar_ctrl dut (
@@ -39,11 +40,14 @@ module reset_tb;
         .rneg   (rneg),
         .track  (track),
         .cmp_clk(cmp_clk),
+        .ofs    (ofs),
+        .gate   (gate),
+        .boost  (boost),
         .dout   (dout),
         .valid  (valid)
     );
 
-    assign outputs[c*WIDTH+:WIDTH] = {trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, dout, valid};
+    assign outputs[c*WIDTH+:WIDTH] = {trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, gate, boost, ofs, dout, valid};
   end
 
   int     unknown_outputs = 0;
@@ -70,9 +74,9 @@ module reset_tb;
       unknown_outputs += count;
       if (count > 0 && reports < SHOWN) begin
         reports++;
-        $display("%0.3f ns, copy %0d, rst_n %b: trk %b az %b svcm %b si %b sq %b rvcm %b rpos %b rneg %b track %b cmp_clk %b dout %b valid %b",
-                 $realtime, c, rst_n[c], bits[20], bits[19], bits[18], bits[17], bits[16], bits[15], bits[14:12],
-                 bits[11:9], bits[8:6], bits[5], bits[4:1], bits[0]);
+        $display("%0.3f ns, copy %0d, rst_n %b: trk %b az %b svcm %b si %b sq %b rvcm %b rpos %b rneg %b track %b cmp_clk %b gate %b boost %b ofs %b dout %b valid %b",
+                 $realtime, c, rst_n[c], bits[29], bits[28], bits[27], bits[26], bits[25], bits[24], bits[23:21],
+                 bits[20:18], bits[17:15], bits[14], bits[13], bits[12], bits[11:5], bits[4:1], bits[0]);
       end
     end
   endtask

@@ -14,14 +14,22 @@ module sar_tb;
   localparam int SHOWN = 30;
   localparam int RESETS = 4;
 
+  // comparator model for the zero-input decisions: an offset drawn at every reset, the offset
+  // code's step and a decision noise smaller than one step
+  localparam real OFS_STEP = 0.15e-3;
+  localparam real OFFSET_SPAN = 6e-3;
+  localparam real NOISE = 0.1e-3;
+  localparam int MIDDLE = 64;
+
   // expectation of a frame's VALID pulse
   localparam int LOW = 0, EITHER = 1, HIGH = 2;
 
   typedef enum {NORMAL, MISSING, MOVED, EXTRA} sync_plan_t;
 
   logic       clk, rst_n, sync, cmp;
-  logic       trk, az, svcm, si, sq, rvcm, cmp_clk, valid;
+  logic       trk, az, svcm, si, sq, rvcm, cmp_clk, gate, boost, valid;
   logic [3:1] rpos, rneg, track;
+  logic [6:0] ofs;
   logic [3:0] dout;
 
   sar_ctrl dut (
@@ -39,6 +47,9 @@ module sar_tb;
       .rneg   (rneg),
       .track  (track),
       .cmp_clk(cmp_clk),
+      .ofs    (ofs),
+      .gate   (gate),
+      .boost  (boost),
       .dout   (dout),
       .valid  (valid)
   );
@@ -59,6 +70,15 @@ module sar_tb;
   real        valid_rose = -1.0;
   real        level[1:7];
   real        i_in = 0.0, q_in = 0.0, i_held = 0.0, q_held = 0.0;
+  real        offset = 0.0;
+  int         search_origin = -1;  // edge 0 of the frame that searches the offset code
+  int         low_slot = -1;       // logic slot of the last low half that was checked
+  int         model_ofs = MIDDLE, model_count = 0;
+  bit         model_known = 0;
+  bit         decided = 0;
+  logic       last_decision;
+  int         decision_slot;
+  bit         decision_in_search;
 
   // time helpers
   function automatic real edge_time(int index);
@@ -142,6 +162,7 @@ module sar_tb;
     wait_until(edge_time(sampled) + 1.0);
     if (rst_n === 1'b1) begin
       rise_seen[sampled] = 1'b1;
+      if (origin < 0) search_origin = sampled - 1;
       origin = sampled - 1;
     end
     wait_until(edge_time(sampled) + SYNC_DELAY);
@@ -180,7 +201,12 @@ module sar_tb;
   always @(negedge rst_n) begin
     low_since_edge = 1'b1;
     origin = -1;
+    search_origin = -1;
+    model_known = 0;
+    decided = 0;
   end
+
+  always @(posedge rst_n) offset = ($unsigned($random(seed)) / 4294967296.0 * 2.0 - 1.0) * OFFSET_SPAN;
 
   always @(posedge clk) begin
     if (edge_index($realtime) >= 0 && edge_index($realtime) < EDGES)
@@ -195,11 +221,11 @@ module sar_tb;
   end
 
   // icarus miscounts $countones and $isunknown of a concatenation, so it is passed as a vector
-  function automatic int ones(logic [20:0] bits);
+  function automatic int ones(logic [31:0] bits);
     return $countones(bits);
   endfunction
 
-  function automatic bit unknown(logic [20:0] bits);
+  function automatic bit unknown(logic [31:0] bits);
     return ^bits === 1'bx;
   endfunction
 
@@ -207,6 +233,10 @@ module sar_tb;
     real signal, reference;
     if (az !== 1'b0 || unknown({svcm, si, sq, rvcm, rpos, rneg})) return 1'bx;
     if (ones({svcm, si, sq}) != 1 || ones({rvcm, rpos, rneg}) != 1) return 1'bx;
+    if (svcm && rvcm) begin
+      if ($isunknown(ofs)) return 1'bx;
+      return offset + (int'(ofs) - MIDDLE) * OFS_STEP + ($unsigned($random(seed)) / 4294967296.0 * 2.0 - 1.0) * NOISE > 0.0;
+    end
     signal = sq ? q_held : si ? i_held : 0.0;
     reference = 0.0;
     for (int k = 1; k <= 3; k++) begin
@@ -221,10 +251,47 @@ module sar_tb;
   always @(posedge cmp_clk) begin
     if (clk !== 1'b0 || !on_edge($realtime, PERIOD / 2.0))
       fail("cmp_clk rose away from a falling CLK16 edge");
-    else if (origin >= 0 && rst_n === 1'b1 && !firing_slot(logic_slot($realtime)))
+    else if (origin >= 0 && rst_n === 1'b1 && !firing_slot(logic_slot($realtime), searching($realtime)))
       fail($sformatf("cmp_clk fired in slot %0d", logic_slot($realtime)));
-    cmp <= #2 decision();
+    last_decision = decision();
+    decided = origin >= 0 && rst_n === 1'b1;
+    decision_slot = logic_slot($realtime);
+    decision_in_search = searching($realtime);
+    cmp <= #2 last_decision;
   end
+
+  // offset code model: the search keeps a trial bit where the zero-input decision came out low, then
+  // an up/down counter of four steps the code by one
+  task automatic count_decision(logic high);
+    if (high && model_count == -3) begin
+      model_count = 0;
+      if (model_ofs > 0) model_ofs--;
+    end else if (!high && model_count == 3) begin
+      model_count = 0;
+      if (model_ofs < 127) model_ofs++;
+    end else model_count += high ? -1 : 1;
+  endtask
+
+  always @(posedge clk) begin
+    if (origin >= 0 && rst_n === 1'b1 && searching($realtime) && logic_slot($realtime) == 4) begin
+      model_ofs = 1 << 6;
+      model_count = 0;
+      model_known = 1;
+    end else if (decided && model_known) begin
+      if (decision_in_search && decision_slot >= 4 && decision_slot <= 10) begin
+        if (last_decision) model_ofs &= ~(1 << (10 - decision_slot));
+        if (decision_slot < 10) model_ofs |= 1 << (9 - decision_slot);
+      end else if (decision_in_search || decision_slot == 4) count_decision(last_decision);
+    end
+    decided = 0;
+    if (origin >= 0 && rst_n === 1'b1 && search_origin >= 0 && edge_index($realtime) == search_origin + 13 &&
+        (int'(ofs) - balance() > 2 || balance() - int'(ofs) > 2))
+      fail($sformatf("search ended at code %0d, balance %0.2f", ofs, balance()));
+  end
+
+  function automatic real balance();
+    return MIDDLE - offset / OFS_STEP;
+  endfunction
 
   // frame expectations
   // a frame is trusted when its SYNC was taken at edge 1, nothing else was taken and no reset came
@@ -295,8 +362,15 @@ module sar_tb;
   endtask
 
   // protocol
-  function automatic bit firing_slot(int slot);
-    return slot == 6 || slot == 8 || slot == 10 || slot == 12;
+  function automatic bit firing_slot(int slot, bit search);
+    return search ? slot >= 4 && slot <= 12 : slot == 4 || slot == 6 || slot == 8 || slot == 10 || slot == 12;
+  endfunction
+
+  // slots 1 to 12 of the frame begun by the first SYNC after reset
+  function automatic bit searching(real t);
+    int g;
+    g = edge_index(t);
+    return search_origin >= 0 && g > search_origin && g < search_origin + 13;
   endfunction
 
   function automatic int logic_slot(real t);
@@ -306,6 +380,9 @@ module sar_tb;
   function automatic string schedule_name(int position);
     case (position)
       10: return "trk";
+      13: return "gate";
+      12: return "boost";
+      11: return "offset code";
       9: return "az";
       8: return "track[3]";
       7: return "track[2]";
@@ -321,18 +398,25 @@ module sar_tb;
 
   task automatic check_schedule(bit second);
     int          s;
-    bit          step2, step3;
-    logic [10:0] actual, wanted;
+    bit          step2, step3, search, convert, gate_open;
+    logic [13:0] actual, wanted;
     string       half;
     s = logic_slot($realtime);
+    search = searching($realtime);
+    convert = !search;
     half = second ? "second" : "first";
-    step2 = s == 9 && second || s == 10;
-    step3 = s == 11 && second || s == 12;
-    actual = {trk, az, track, cmp_clk, sq, si, rvcm, rpos[2] | rneg[2], rpos[1] | rpos[3] | rneg[1] | rneg[3]};
-    wanted = {s >= 13 || s <= 3, s >= 13 || s <= 4, s == 2, s == 1, s == 0, second && firing_slot(s),
-              s == 5 && second || s == 6, s == 7 && second || s >= 8 && s <= 12, !(step2 || step3), step2, step3};
+    step2 = convert && (s == 9 && second || s == 10);
+    step3 = convert && (s == 11 && second || s == 12);
+    gate_open = second ? s >= 14 || s <= 2 : low_slot >= 14 || low_slot >= 0 && low_slot <= 2;
+    actual = {gate, boost, ofs !== 7'(model_ofs) && model_known, trk, az, track, cmp_clk, sq, si, rvcm,
+              rpos[2] | rneg[2], rpos[1] | rpos[3] | rneg[1] | rneg[3]};
+    wanted = {gate_open || !second && low_slot < 0 && gate, s >= 3 && s <= 12,
+              1'b0, s >= 13 || s <= 3, s >= 13 || s <= 3, s == 2, s == 1, s == 0, second && firing_slot(s, search),
+              convert && (s == 5 && second || s == 6), convert && (s == 7 && second || s >= 8 && s <= 12),
+              !(step2 || step3), step2, step3};
+    low_slot = second ? s : -1;
     if (actual !== wanted)
-      for (int b = 10; b >= 0; b--)
+      for (int b = 13; b >= 0; b--)
         if (actual[b] !== wanted[b])
           fail($sformatf("%s is %b in slot %0d, %s half", schedule_name(b), actual[b], s, half));
   endtask
@@ -340,7 +424,8 @@ module sar_tb;
   task automatic check_half();
     int g;
     g = edge_index($realtime);
-    if (unknown({trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, dout, valid})) fail("unknown output");
+    if (unknown({trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, gate, boost, ofs, dout, valid}))
+      fail("unknown output");
     else begin
       if (ones({svcm, si, sq}) > 1) fail("more than one of svcm, si, sq");
       if (svcm && (si || sq)) fail("svcm together with si or sq");
@@ -348,6 +433,7 @@ module sar_tb;
       if (valid && !(g % SLOTS == 13 && g / SLOTS == accepted))
         fail($sformatf("VALID high in frame %0d, slot %0d", g / SLOTS, g % SLOTS));
       if (rst_n === 1'b1 && origin >= 0) check_schedule(clk === 1'b0);
+      else low_slot = -1;
     end
   endtask
 
