@@ -4,9 +4,10 @@ CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard sign
 STAMP := build/.installed
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 DRAWN := pvcn
+comma := ,
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all gfsk test logic layout install clean
+.PHONY: all gfsk test logic layout crossings offset200 pictures install clean
 
 all: gfsk
 
@@ -38,6 +39,17 @@ test: install logic layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# runs outside CI, whose results go into the design notes
+crossings: install logic layout
+	signoff run signoff/crossings/crossings.toml
+
+offset200: install logic
+	signoff sim $(CONFIG) offset --corner tt --samples 200
+
+# the layout pictures of the datasheet
+pictures: layout
+	QT_QPA_PLATFORM=offscreen klayout -zz -r layout/render.py -rd names=$(subst $(eval) ,$(comma),$(DRAWN))
 
 clean:
 	rm -rf build

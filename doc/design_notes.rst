@@ -26,7 +26,40 @@ Leakage of the held levels at the fast, hot, low-supply crossing
    a held node near 1.015 V, so they leak below threshold. Half of the leakage goes through the
    sampling switch and half through the two selector switches on each node. A sampling switch of
    l = 0.2 µm only brought the droop to 2.5 mV and doubled the injection residue, so it was not
-   kept. This case is still open.
+   kept. At c1p the three off devices leak about equally (0.35 nA through the sampling switch and
+   0.32 nA through each selector). A T-switch with its middle node at VCM leaked more in a DC test
+   (0.61 nA against 0.41 nA), because its cap-side device still has its gate only 65 mV above the
+   node and must be twice as wide. The sampling switches are now 1.3 µm by 0.26 µm and every
+   selector, in the network and in the buffer's mux, 1 µm by 0.5 µm. On the drawn network at ff,
+   85 C and 1.08 V (`signoff sim signoff/pvcn.toml network --corner ff_hot --at vdd=1.08`) the worst
+   held level then moves by -0.65 mV from slot 4 to slot 12, against -3.1 mV with the first-cut
+   switches on the same drawing. L1 already reads -0.50 mV in slot 4 there, so it ends 1.15 mV low
+   by slot 12, against the budget's 1.0 mV. This case stays listed.
+
+Injection of the longer sampling switches
+   The longer switch carries more channel charge, and its injection made the per-pair lags differ
+   (2.86 to 3.45 ns). Each capacitor now has a dummy of half the switch's width with both channel
+   ends on the capacitor, turned on by an inverter as the switch turns off, so it takes back the
+   half of the channel charge that lands on the capacitor, with the same dependence on the level.
+   The lags then agree within 0.04 ns (3.09 to 3.12 ns at tt on the schematic). The track-and-hold
+   in the buffer has the same switches and dummies. The inverters were kit cells at first and are
+   now transistor pairs, which the network's drawing places like its other devices.
+
+Wiring of the drawn reference lines
+   RP and RN run along all eight columns, about 130 µm, and each carries seven switch terminals.
+   With every rail at 1 µm pitch the extraction gave them 43 fF each, and the rail order coupled
+   F1_B into REFN by 8 fF and into REFP by 0.4 fF. The rails are now ordered so that REFP and REFN,
+   and RP and RN, each have a quiet rail on both sides, and RP and RN have an empty track on each
+   side, which brings them to 40.4 and 40.8 fF. A strap to RN crosses RP, while a strap to RP
+   stopped at RP, which left RN 1.8 fF heavier. Each strap to RP now runs on to just above RN,
+   which brings the difference to 0.4 fF, inside the 0.6 fF that the follower inputs may differ by.
+   The buffer's estimated wire on its signal follower inputs is now 41.6 fF, and on its hold nodes
+   7 fF, as the drawn RP, RN and pair nodes. Charge sharing with that wire divides a level by about
+   0.84 on both paths alike.
+
+Device generator and the smallest n-channel device
+   The kit's generator draws a 0.3 µm wide n-channel device with a first-metal area and contact
+   spacing that the kit's rules refuse, so the dummies' inverters use 0.6 µm.
 
 Kit cells in a network-only bench
    The lag bench drives the network through kit buffers, but signoff adds only the kit cells that
@@ -35,6 +68,29 @@ Kit cells in a network-only bench
 
 Buffer and comparator
 ---------------------
+
+Reference follower slewing at the decision
+   The first-cut reference follower slewed from its 2 µA sink and then settled with a time
+   constant of 12.5 ns, so g_r/g_s read 0.968. The followers are now 8 µm by 1 µm (the same area,
+   more gm for the current, less Cgs), and each has a second sink switched on by BOOST, a
+   250 kOhm rhigh resistor behind a small switch. The logic holds BOOST high from edge 3 to edge
+   13, so every return to VCM, every level, the end of auto-zero and every decision see one
+   current, and the current never steps while the comparator fires. A first boost made of a
+   switched mirror kicked the bias line by 30 mV, which recovered over 130 ns. A resistor puts no
+   charge on a bias line. The settling bench reads 0.051% at tt against the 0.1% rule and
+   g_r/g_s = 1.0002 (schematic, with the drawn network's wiring on its reference lines). The boost
+   costs about 5 µW at tt against the 1 µW of the budget.
+
+Charge on the follower gates at release from VCM
+   With the boost on only from the falling edge that connects a level, the charge left on each
+   follower's Cgs when its input left VCM depended on how far the return had settled, which
+   differed between the paths, and the settled g_r/g_s read 0.986 to 0.994. The boost now starts a
+   slot earlier.
+
+Hold node lighter than a pair node
+   A pair node carries two selectors and its wire, a hold node one mux switch, which made g_r/g_s
+   read 0.14% high. Each hold node now has a dummy with both channel ends on the node and the
+   pair node's extracted wire.
 
 Comparator offset of about 4 mV in the first cut
    The first input pairs (8 µm by 4 µm in strong inversion) and a strong tail carried so much channel
@@ -124,6 +180,42 @@ Stiff bench nodes
    time step too small. Those inputs are driven through kit buffers, as the logic inputs of every
    bench are.
 
+Second delay line
+   The delay now has a gate ahead of five starved stages, each a starved inverter, a 0.6 µm by
+   0.6 µm detector and two squaring inverters, with 81 devices against the first cut's 176. Bit k
+   switches 2^k identical units (3.5 fF grounded through an NMOS switch on the bottom plate), so the
+   curve is monotonic by construction. A long NMOS with its gate at VDDA adds a supply-following
+   share to a quarter copy of the reference. Failures met on the way: an idle unit's floating
+   bottom plate clamped below ground on the first edge, until the starved nodes rested low; mirror
+   fingers of unequal width in weak inversion spread the current by 22% from ss to ff, until every
+   mirror was built of equal fingers; the sources' kickback on pb sped the later stages by 18% and
+   put burst edges 1.4 ns behind an isolated edge, until pb got 2.4 pF; stage 1 units weighed 7%
+   more, until bits 2 to 4 put a fifth to a quarter of their units on stage 1; the MIM model's
+   series resistor on a starved node stopped trapezoidal runs, until the switch side took the plus
+   pin; a 1 ns largest time step scattered one code by 0.8 ns at ff_hot, so the trim and drift decks
+   use 0.2 ns. The whole-macro decks still use 2 ns, which may scatter CLKD by 0.4 to 0.8 ns.
+
+   Trim bench (schematic): below_ns 20.80, 25.27, 19.28; above_ns 20.00, 22.80, 18.81; largest
+   step 1.64, 1.96, 1.69 ns; smallest step 1.12, 1.28, 0.94 ns at tt, ss_cold and ff_hot. Every trim
+   row is met; the smallest step at ff_hot misses the plan's 1.1 ns, because the curve bends at low
+   codes. Code 31 at ss_cold is 53.6 ns and its slowest stage 11.3 ns. Static power is 0.89 µW at
+   tt, 3.1 µW with five edges a frame.
+
+Drift of the second delay line
+   At code 16 the drift bench reads 0.72 ns on tt, 2.29 ns on ss (at 1.08 V and -40 C) and 1.74 ns
+   on ff (at 1.32 V and 85 C), against ±1.5 ns. At ss and -40 C the detectors slow because 1.08 V
+   lies close to Vtn + |Vtp|; at ff and 85 C the compensating NMOS loses mobility. What remains is
+   an interaction of supply and temperature of 0.5 to 0.8 ns and a residue that changes with the
+   process, so one compensation that does not follow the process cannot cancel both. This is the
+   first recorded attempt at the drift line (the first cut's -3.9 and +3.7 ns came before any
+   compensation).
+
+Simulation cost of the delay and drivers
+   Delay and drivers alone at tt, five edges a frame: the first cut passing all 16 edges cost
+   47.0 s per simulated microsecond, the first cut behind a gate 24.8 s, the new line 26.6 s. The
+   delay alone went from 7.8 to 4.8 s, but the drivers' kit cells, about 400 devices, now dominate.
+   In the whole macro at tt the new line brought one microsecond from 150 s to 80 s of one core.
+
 Whole macro
 -----------
 
@@ -201,6 +293,29 @@ GFSK burst stopped at a slow decision
    slower) is the general remedy. The whole sign-off run of commit 8ed6e87 (run E in the section
    Results of the overview, "fosco-phase: 4-bit phase-domain ADC macro for IHP SG13G2") then ran
    every whole-macro bench with the buffer, the GFSK burst again with no bit error.
+
+SAR logic
+---------
+
+Comparator clock held high through the search
+   The comparator clock was the AND of a window opened by the rising edge and a request taken at the
+   falling edge. In the search frame the comparator fires in nine adjacent slots, so both stayed high
+   and the clock never returned low to reset the comparator between decisions. The clock is now the
+   difference of a falling-edge register and a rising-edge register that never change together, so
+   it is high in the low half of each firing slot whatever its neighbours.
+
+Slips that the offset search made equivalent
+   Two of the planted slips of the logic bench no longer change an output. The frame of the first
+   SYNC after reset now searches the offset code and never sets VALID, so a first SYNC wrongly
+   trusted, or decisions taken in that frame, leave VALID low all the same. Both stay in the tests
+   as listed misses.
+
+Timestep too small with the two-tail comparator
+   With the two-tail comparator and its offset code, trapezoidal integration stopped the second
+   segment of the transition bench at tt 3.28 µs in ('timestep too small'). Gear integration, the
+   remedy noted for the first cut, ran both segments through and located the 22.5 degree
+   transition 0.1 LSB from ideal at tt (schematic, network extracted, trim code 20), at 790 to 800 s
+   of one core for each 6 µs segment. The whole-macro configuration now integrates with gear.
 
 Recorded attempts at limits
 ---------------------------

@@ -129,3 +129,66 @@ Each held for the plan as written. The table keeps them in the same form.
      - The references and transition benches print trim_vdd and trim_temp with the code they use.
        The drift they expose is in the design notes and is listed as open.
 
+
+Second review
+-------------
+
+Version 2 of the plan answered what the first cut measured, and was reviewed the same way. The five
+faults below were each shown by a worked case and fixed in the plan. No limit of the specification
+was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR12
+     - With one shared tail, the devices that carry the current at a threshold depend on the level.
+       At ±L1 the threshold error is the mismatch of the two conducting devices, about 1 mV sigma at
+       the follower inputs, which a zero-input offset decision cannot see.
+     - Blocks model_ramp and transition_22p5 on real parts
+     - Two matched current-source tails, one for the devices on SP and RP and one for SN and RN, with
+       the gates' auto-zero bias low enough for the upper tail's headroom at 1.08 V and -40 C. The
+       input devices keep their area.
+     - The offset bench searches after the offset code at zero, ±L1 and ±L3 (after_mv, after_l1_mv,
+       after_l1n_mv, after_l3_mv, after_l3n_mv), 30 seeds at tt. Its 30-seed run has not been made
+       on the present circuits yet.
+   * - DR13
+     - A C_AZ shrunk with the comparator freezes 0.6 mV rms of kT/C on the gates, and a one-step sign
+       loop with 0.3 mV steps against 0.72 mV of decision noise wanders by 0.4 mV rms.
+     - Costs margin
+     - C_AZ stays 2.3 pF. An up/down counter of ±4 ahead of OFS.
+     - The logic bench checks the search and the counter against its reference model, with an offset
+       drawn at every reset and a decision noise below one step, and requires the search to end
+       within two steps of balance. The .noise run of the zero-input decision and the worked wander
+       are not recorded yet.
+   * - DR14
+     - 63 steps spanning ±8 mV need steps of at least 0.254 mV, and a step set by the supply moves
+       ±10% with it, so the span or the step limit fails at one end of the supply range.
+     - Costs margin
+     - OFS[6:0], steps of 0.1 to 0.2 mV at the follower inputs at every corner and supply, span at
+       least ±6 mV, monotonic, segmented top bits.
+     - The comparator_offset bench prints the step and the span of OFS at every corner; at 1.08 and
+       1.32 V they come from `signoff sim signoff/comparator.toml comparator_offset --at`. Not yet
+       recorded.
+   * - DR15
+     - VCM was allowed ±50 mV while the inputs sit at 0.9 V, so the gates sit up to 31 mV higher in
+       conversion than in auto-zero, and about 0.5 mV sigma follows that no loop sees.
+     - Costs margin
+     - VCM within ±10 mV of the I/Q common mode, a 0.3 mV line in the L1 budget.
+     - The offset bench repeats the search with VCM at 0.89 and 0.91 V (after_vcm_low_mv,
+       after_vcm_high_mv). Not yet run on the present circuits.
+   * - DR16
+     - 40 s per simulated microsecond and 15 minutes a run put CI at 45 minutes, with no stated means
+       of reaching the 30 minutes aimed at.
+     - Other
+     - Measure where the time goes, cut it, run long records as segments side by side, list the
+       longest bench first.
+     - The README's cost figures: 150 s per simulated microsecond at tt with the first-cut delay,
+       80 s with the gated delay of fewer devices, 120 s once the two-tail comparator with its
+       offset code is in. The 40 s target is not met yet, and CI's wall time with the present
+       circuits is not measured yet.

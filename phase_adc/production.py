@@ -9,10 +9,22 @@ from phase_adc import lag, ngspice, trim
 
 SLOT = 62.5e-9
 FIRST_EDGE = 5e-9
-PERIODS = 3
-LOGIC_LAG = 0.5e-9
-WORKERS = 2
+EDGE = 0.2e-9
 PROBES = ["clk16", "clkd", "dly_out", "f1_b"]
+
+# Each of two transients holds half the curve, one window a code. The code and LE1 change at the start
+# of a window and the CLK16 pulse comes SETTLE later. The codes run in Gray order, so that one trim input
+# switches between windows, and the offset to F1_B is read in the third and the last window. A run's
+# first window repeats its first code and is not read, because the first edge after the operating point
+# came out up to 0.45 ns short. A settling time of 150 ns in place of 60 ns moved no code by more than
+# 0.23 ns and cost half as much again.
+SETTLE = 60e-9
+WINDOW = SETTLE + 1.75 * SLOT
+WORKERS = 2
+
+# The slow ramps need short steps: at 1 ns the delay of one code scattered by 0.8 ns from window to
+# window at ff_hot, at 0.2 ns by 0.06 ns.
+MAX_STEP = 0.2e-9
 
 # A part is trimmed once, at the tester's supply and temperature, and keeps its code over the whole range.
 TEST_VDD = 1.2
@@ -30,33 +42,56 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def clock_path():
-    """The delay and the drivers as they sit in the macro, from the CLK16 pin to DLY_OUT and F1_B."""
-    # le1 is high in slot 1 only, so F1_B falls after CLKD edge 1 and rises at CLKD edge 2
-    start = FIRST_EDGE + SLOT + LOGIC_LAG
-    stop = start + SLOT
+def pulse_time(window):
+    """Time of the CLK16 source's rising edge in a window."""
+    return FIRST_EDGE + window * WINDOW + SETTLE
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points) + ")"
+
+
+def _steps(levels):
+    """Value of a logic source that takes levels[w] at the start of window w."""
+    points = [(0.0, levels[0])]
+    for window in range(1, len(levels)):
+        start = FIRST_EDGE + window * WINDOW
+        if levels[window] != levels[window - 1]:
+            points += [(start, levels[window - 1]), (start + EDGE, levels[window])]
+    return pwl(points) if len(points) > 1 else str(levels[0])
+
+
+def gray_codes():
+    return [code ^ (code >> 1) for code in range(trim.CODES)]
+
+
+def offset_windows(windows):
+    if windows < 4:
+        raise ValueError(f"{windows} windows cannot hold two offset windows apart")
+    return (2, windows - 1)
+
+
+def path():
+    """The delay and the drivers as they sit in the macro, with the delay's bias, from the CLK16 pin to
+    DLY_OUT and F1_B. The caller drives clk16, en, le1 and the trim inputs."""
     low = " ".join(["low"] * 12)
     return f"""
 vdd vdd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 200p 200p {SLOT * 5e8 - 0.2:g}n {SLOT * 1e9:g}n)
-xclk clk16 clk_src vdd 0 sg13g2_buf_2
 vrst rst_src 0 pwl(0 0 2n 0 2.2n {{vdd}})
 xrst rst_n rst_src vdd 0 sg13g2_buf_2
-vle1 le1_src 0 pwl(0 0 {start * 1e9:g}n 0 {start * 1e9 + 0.2:g}n {{vdd}} {stop * 1e9:g}n {{vdd}} {stop * 1e9 + 0.2:g}n 0)
-xle1 le1 le1_src vdd 0 sg13g2_buf_2
 xtest test vdd vdd 0 sg13g2_buf_2
 xlow low 0 vdd 0 sg13g2_buf_2
 
-* delay bias as the buffer's mirror makes it
-ibias 0 nbd 1u
-rbias nbd 0 10meg
-cbias nbd 0 1p
-xnbd nbd nbd 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* delay bias as the buffer's mirror and filter make it
+ibias 0 ibias 1u
+rbias ibias 0 10meg
+cbias ibias 0 1p
+xmref ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbd ibias nbd 0 rhigh w=0.5u l=75u
+xcbd nbd 0 cap_cmim w=20u l=20u
 xwnbd nbd 0 cparasitic c=10f
 
-* trim code, changed by alter between runs
-""" + "".join(f"vt{bit} trim_src{bit} 0 0\nxt{bit} trim{bit} trim_src{bit} vdd 0 sg13g2_buf_2\n" for bit in range(5)) + f"""
-xdly vdd 0 nbd clkb clkd trim0 trim1 trim2 trim3 trim4 delay
+xdly vdd 0 nbd clkb en clkd trim0 trim1 trim2 trim3 trim4 delay
 xdrv vdd 0 rst_n test clk16 clkb clkd dly_out
 + {low} le1 low low low
 + trk_b az az_b svcm_b si_b sq_b rvcm_b r1p_b r1n_b r2p_b r2n_b r3p_b r3n_b
@@ -72,19 +107,42 @@ xpad dly_out 0 cap_cmim w=25.8u l=25.8u
 """
 
 
-def control(codes, vdd, prefix):
-    stop = FIRST_EDGE + PERIODS * SLOT
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        lines += [f"alter vt{bit} dc = {vdd * value:g}" for bit, value in enumerate(bits(code))]
-        lines += [f"tran 0.2n {stop * 1e9:g}n 0 1n",
-                  f"wrdata {prefix}_{code:02d}.txt " + " ".join(f"v({probe})" for probe in PROBES),
-                  "destroy all"]
-    return "\n".join(lines + [".endc"])
+def clock_path(codes=tuple(range(trim.CODES))):
+    """The clock path with EN tied high and one window for each code in `codes`."""
+    high = "{vdd}"
+    clock = [(0.0, 0)]
+    for window in range(len(codes)):
+        rise = pulse_time(window)
+        clock += [(rise, 0), (rise + EDGE, high), (rise + SLOT / 2 - EDGE, high), (rise + SLOT / 2, 0)]
+
+    # le1 is high in the window before each offset window, so F1_B falls after that window's CLKD edge
+    # and rises at the CLKD edge of the next
+    enable = [high if window + 1 in offset_windows(len(codes)) else 0 for window in range(len(codes))]
+    trims = "".join(f"vt{bit} trim_src{bit} 0 {_steps([high if (code >> bit) & 1 else 0 for code in codes])}\n"
+                    f"xt{bit} trim{bit} trim_src{bit} vdd 0 sg13g2_buf_2\n" for bit in range(5))
+    return f"""
+vclk clk_src 0 {pwl(clock)}
+xclk clk16 clk_src vdd 0 sg13g2_buf_2
+vle1 le1_src 0 {_steps(enable)}
+xle1 le1 le1_src vdd 0 sg13g2_buf_2
+xen en vdd vdd 0 sg13g2_buf_2
+
+* trim code, one value a window
+{trims}""" + path()
 
 
-def simulate(codes, name, folder, vdd, header=None):
-    deck = "\n".join(["* delay trim curve", ngspice.preamble(header), clock_path(), control(codes, vdd, name)])
+def control(windows, name):
+    stop = FIRST_EDGE + windows * WINDOW
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      f"tran 0.2n {stop * 1e9:g}n 0 {MAX_STEP * 1e9:g}n",
+                      f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES),
+                      ".endc"])
+
+
+def simulate(name, folder, header=None, codes=tuple(range(trim.CODES))):
+    """One transient with a warm-up window at the first code, then a window for each code."""
+    codes = [codes[0]] + list(codes)
+    deck = "\n".join(["* delay trim curve", ngspice.preamble(header), clock_path(codes), control(len(codes), name)])
     ngspice.run(deck, name, folder)
 
 
@@ -99,52 +157,60 @@ def at_test_conditions(header, vdd=TEST_VDD, temp=TEST_TEMP):
     return replaced
 
 
-def analyse(table, vdd):
-    """Delay CLK16 to DLY_OUT and DLY_OUT to F1_B at the last edge, after CLKD is checked in every period.
+def _one(found, what, window):
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"window {window}: {len(found)} {what}, expected one")
+    return found[0]
 
-    Each code starts from its own operating point, so every code's edge has the same history.
-    """
+
+def analyse(table, vdd, windows):
+    """Delay from the CLK16 pin to DLY_OUT in each window (ns), and the offsets from DLY_OUT to F1_B read in
+    the offset windows (ns). CLKD must rise exactly once in every window, after that window's CLK16 edge."""
     time = table["time"]
     half = vdd / 2
-    pins = ngspice.edges(time, table["v(clk16)"], half)[:PERIODS]
-    if len(pins) < PERIODS:
-        raise ngspice.SimulationError(f"{len(pins)} CLK16 edges, expected {PERIODS}")
-    clkd = ngspice.edges(time, table["v(clkd)"], half)
-    per_period = [[t for t in clkd if pin <= t < pin + SLOT] for pin in pins]
-    counts = [len(found) for found in per_period]
-    if counts != [1] * PERIODS:
-        raise ngspice.SimulationError(f"CLKD rising edges per period {counts}, expected one in each")
-    last_pin, last_clkd = pins[-1], per_period[-1][0]
-    out = [t for t in ngspice.edges(time, table["v(dly_out)"], half) if last_pin <= t < last_pin + SLOT]
-    if len(out) != 1:
-        raise ngspice.SimulationError(f"{len(out)} DLY_OUT rising edges in the last period")
-    switch = [t for t in ngspice.edges(time, table["v(f1_b)"], half) if last_clkd <= t < last_clkd + SLOT / 2]
-    if len(switch) != 1:
-        raise ngspice.SimulationError(f"{len(switch)} F1_B rising edges after the last CLKD edge")
-    return (out[0] - last_pin) * 1e9, (switch[0] - out[0]) * 1e9
+    rising = {probe: ngspice.edges(time, table[f"v({probe})"], half) for probe in PROBES}
+    clock_falls = ngspice.edges(time, table["v(clk16)"], half, rising=False)
+    delays, offsets = [], []
+    for window in range(windows):
+        start = FIRST_EDGE + window * WINDOW
+        stop = start + WINDOW
+
+        def inside(times, begin=start, end=stop):
+            return [t for t in times if begin <= t < end]
+
+        pin = _one(inside(rising["clk16"]), "CLK16 rising edges", window)
+        _one(inside(clock_falls), "CLK16 falling edges", window)
+        if not start + SETTLE <= pin < start + SETTLE + 2e-9:
+            raise ngspice.SimulationError(f"window {window}: CLK16 rises {(pin - start) * 1e9:.2f} ns into it, "
+                                          f"expected {SETTLE * 1e9:g} ns")
+        clkd = _one(inside(rising["clkd"]), "CLKD rising edges", window)
+        if not pin < clkd < pin + SLOT:
+            raise ngspice.SimulationError(f"window {window}: CLKD rises {(clkd - pin) * 1e9:.2f} ns after CLK16")
+        out = _one(inside(rising["dly_out"], pin, pin + SLOT), "DLY_OUT rising edges after CLK16", window)
+        delays.append((out - pin) * 1e9)
+        if window in offset_windows(windows):
+            switch = _one(inside(rising["f1_b"], clkd, clkd + SLOT / 2), "F1_B rising edges after CLKD", window)
+            offsets.append((switch - out) * 1e9)
+    return delays, offsets
 
 
 def measure_curve(folder, vdd=None, header=None):
     """Delay of every code (ns, CLK16 pin to DLY_OUT) and the mean DLY_OUT to F1_B offset (ns), at the corner
-    or under another model header and supply."""
+    or under another model header and supply. Two transients, each code read from an isolated CLK16 edge."""
     vdd = supply() if vdd is None else vdd
-    groups = [list(range(worker, trim.CODES, WORKERS)) for worker in range(WORKERS)]
+    order = gray_codes()
+    half = trim.CODES // WORKERS
+    parts = [order[start:start + half] for start in range(0, trim.CODES, half)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = [pool.submit(simulate, codes, f"curve{index}", folder, vdd, header) for index, codes in enumerate(groups)]
+        runs = [pool.submit(simulate, f"curve{index}", folder, header, codes) for index, codes in enumerate(parts)]
         for run in runs:
             run.result()
-    delays, offsets, broken = [], [], []
-    for code in range(trim.CODES):
-        try:
-            delay, offset = analyse(ngspice.read_table(folder / f"curve{code % WORKERS}_{code:02d}.txt"), vdd)
-        except ngspice.SimulationError as error:
-            broken.append(f"code {code}: {error}")
-            continue
-        delays.append(delay)
-        offsets.append(offset)
-    if broken:
-        raise ngspice.SimulationError("; ".join(broken))
-    return delays, sum(offsets) / len(offsets)
+    delays, offsets = {}, []
+    for index, codes in enumerate(parts):
+        found, read = analyse(ngspice.read_table(Path(folder) / f"curve{index}.txt"), vdd, len(codes) + 1)
+        delays.update(zip(codes, found[1:]))
+        offsets += read
+    return [delays[code] for code in range(trim.CODES)], sum(offsets) / len(offsets)
 
 
 def trimmed_code(folder):

@@ -1,210 +1,153 @@
-.subckt delay VDDA VSSA NBD IN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt delay VDDA VSSA NBD IN EN OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* Six current-starved stages, each a starved inverter and a restoring inverter, so both clock
-* edges pass every stage. The 31 trim units are identical (transmission gate and 4 fF) and spread
-* so that no stage carries more than six, which keeps every stage well under 12 ns at code 31.
-* One unit switch per capacitor keeps the curve monotonic, since a switch's own channel charge
-* then scales with the bit weight. An idle unit is parked at ground, because a floating unit left
-* the operating point unsolvable at -40 C.
+* Five current-starved stages, each a starved inverter, a detector and two inverters that square
+* the detector's output before it drives the next stage. A rising IN charges every starved node
+* from ground with a PMOS source, so the edge that CLKD keeps is the one the sources and the trim
+* units set. Each trim unit is a 3.5 fF capacitor grounded through an NMOS switch on its bottom
+* plate, and bit k switches 2^k identical units, so the curve is monotonic by construction. An
+* idle unit floats with its starved node, which rests at ground between edges, so its bottom plate
+* stays between the rails and loads the node with only its switch's junction.
 
-* pmos bias
-XMNB pb NBD VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, a copy of the reference
-XMPB pb pb VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, half a stage source
-XCPB pb VDDA cap_cmim w=10u l=10u $ 150 fF holds pb against the sources' kickback
+* gate, closed while EN is low so that only the passed CLK16 edges reach the starved nodes
+XMGN1 gb IN gm VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand of IN and EN, idles high
+XMGN2 gm EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGP1 gb IN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGP2 gb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bit complements
-XMTN0 trim_b0 TRIM0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-XMTP0 trim_b0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
-XMTN1 trim_b1 TRIM1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-XMTP1 trim_b1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
-XMTN2 trim_b2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-XMTP2 trim_b2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
-XMTN3 trim_b3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-XMTP3 trim_b3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
-XMTN4 trim_b4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-XMTP4 trim_b4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static
+* source bias
+* The starved current is a quarter of the reference plus a share that rises with the supply, so
+* the ramps keep pace with a trip point near half the supply. That share comes from a long NMOS in
+* strong inversion, whose falling mobility also offsets the stages' own drift with temperature.
+XMNB1 pb NBD fs1 VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four reference devices in series, 0.25 uA
+XMNB2 fs1 NBD fs2 VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB3 fs2 NBD fs3 VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB4 fs3 NBD VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMV pb VDDA VSSA VSSA sg13_lv_nmos w=0.15u l=220u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 0.1 uA, up 16% per 100 mV of supply and down 0.3%/K
+XMPB pb pb VDDA VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, one source finger
+XCPB pb VDDA cap_cmim w=40u l=40u $ 2.4 pF, the sources' kickback moves the next edges by under 0.15 ns
+XMPN nb pb VDDA VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy for the sinks
+XMNN nb nb VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, one sink finger
+XCNB nb VSSA cap_cmim w=10u l=10u $ 150 fF, nb only times the falling edge
 
 * stage 1
-XMN1S n1 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN1 x1 IN n1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP1 x1 IN p1 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP1S p1 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN1R y1 x1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP1R y1 x1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
+* The sources' kickback on pb speeds up every stage after the first, so a unit here weighs about
+* 7% more. Bits 2, 3 and 4 each put a fifth to a quarter of their units here, so no step grows at
+* a carry.
+XMP1S p1 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four diode fingers, the timed ramp
+XMP1 x1 gb p1 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
+XMN1 x1 gb n1 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ switch, small drain on the slow node
+XMN1S n1 nb VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four diode fingers, the falling ramp
+XMN1D r1 x1 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ detector, trip near half the supply at every process
+XMP1D r1 x1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ detector
+XMN1A s1 r1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ light load on the detector
+XMP1A s1 r1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN1B y1 s1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sharp edge into the next switches
+XMP1B y1 s1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XW1 x1 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT1_4_0 x1 trim_b4 t1_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU1_4_0 x1 TRIM4 t1_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK1_4_0 t1_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC1_4_0 t1_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT1_4_1 x1 trim_b4 t1_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU1_4_1 x1 TRIM4 t1_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK1_4_1 t1_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC1_4_1 t1_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT1_4_2 x1 trim_b4 t1_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU1_4_2 x1 TRIM4 t1_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK1_4_2 t1_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC1_4_2 t1_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT1_3_0 x1 trim_b3 t1_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU1_3_0 x1 TRIM3 t1_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK1_3_0 t1_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC1_3_0 t1_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT1_2_0 x1 trim_b2 t1_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU1_2_0 x1 TRIM2 t1_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK1_2_0 t1_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC1_2_0 t1_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
+* The MIM model's series resistor sits at PLUS, so PLUS goes to the switch. On the starved node it
+* stopped trapezoidal runs with a time step too small.
+XS1_4 b1_4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u $ bit 4, 3 units
+XC1_4_0 b1_4 x1 cap_cmim w=1.47u l=1.47u $ one unit, 3.5 fF for about 1.3 ns
+XC1_4_1 b1_4 x1 cap_cmim w=1.47u l=1.47u
+XC1_4_2 b1_4 x1 cap_cmim w=1.47u l=1.47u
+XS1_3 b1_3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ bit 3, 2 units
+XC1_3_0 b1_3 x1 cap_cmim w=1.47u l=1.47u
+XC1_3_1 b1_3 x1 cap_cmim w=1.47u l=1.47u
+XS1_2 b1_2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 2, 1 unit
+XC1_2_0 b1_2 x1 cap_cmim w=1.47u l=1.47u
 
 * stage 2
-XMN2S n2 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN2 x2 y1 n2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP2 x2 y1 p2 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP2S p2 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN2R y2 x2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP2R y2 x2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
-XW2 x2 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT2_4_0 x2 trim_b4 t2_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU2_4_0 x2 TRIM4 t2_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK2_4_0 t2_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC2_4_0 t2_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT2_4_1 x2 trim_b4 t2_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU2_4_1 x2 TRIM4 t2_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK2_4_1 t2_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC2_4_1 t2_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT2_4_2 x2 trim_b4 t2_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU2_4_2 x2 TRIM4 t2_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK2_4_2 t2_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC2_4_2 t2_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT2_3_0 x2 trim_b3 t2_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU2_3_0 x2 TRIM3 t2_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK2_3_0 t2_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC2_3_0 t2_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT2_2_0 x2 trim_b2 t2_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU2_2_0 x2 TRIM2 t2_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK2_2_0 t2_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC2_2_0 t2_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
+XMP2S p2 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMP2 x2 y1 p2 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2 x2 y1 n2 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN2S n2 nb VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMN2D r2 x2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2D r2 x2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN2A s2 r2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP2A s2 r2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2B y2 s2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2B y2 s2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XW2 x2 VSSA cparasitic c=1f
+XS2_4 b2_4 TRIM4 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u $ bit 4, 4 units
+XC2_4_0 b2_4 x2 cap_cmim w=1.47u l=1.47u
+XC2_4_1 b2_4 x2 cap_cmim w=1.47u l=1.47u
+XC2_4_2 b2_4 x2 cap_cmim w=1.47u l=1.47u
+XC2_4_3 b2_4 x2 cap_cmim w=1.47u l=1.47u
+XS2_3 b2_3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ bit 3, 2 units
+XC2_3_0 b2_3 x2 cap_cmim w=1.47u l=1.47u
+XC2_3_1 b2_3 x2 cap_cmim w=1.47u l=1.47u
+XS2_0 b2_0 TRIM0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 0, 1 unit
+XC2_0_0 b2_0 x2 cap_cmim w=1.47u l=1.47u
 
 * stage 3
-XMN3S n3 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN3 x3 y2 n3 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP3 x3 y2 p3 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP3S p3 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN3R y3 x3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP3R y3 x3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
-XW3 x3 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT3_4_0 x3 trim_b4 t3_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_4_0 x3 TRIM4 t3_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_4_0 t3_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_4_0 t3_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT3_4_1 x3 trim_b4 t3_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_4_1 x3 TRIM4 t3_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_4_1 t3_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_4_1 t3_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT3_4_2 x3 trim_b4 t3_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_4_2 x3 TRIM4 t3_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_4_2 t3_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_4_2 t3_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT3_3_0 x3 trim_b3 t3_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_3_0 x3 TRIM3 t3_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_3_0 t3_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_3_0 t3_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT3_3_1 x3 trim_b3 t3_3_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_3_1 x3 TRIM3 t3_3_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_3_1 t3_3_1 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_3_1 t3_3_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT3_0_0 x3 trim_b0 t3_0_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU3_0_0 x3 TRIM0 t3_0_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK3_0_0 t3_0_0 trim_b0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC3_0_0 t3_0_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
+XMP3S p3 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMP3 x3 y2 p3 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN3 x3 y2 n3 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN3S n3 nb VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMN3D r3 x3 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP3D r3 x3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN3A s3 r3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP3A s3 r3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN3B y3 s3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3B y3 s3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XW3 x3 VSSA cparasitic c=1f
+XS3_4 b3_4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u $ bit 4, 3 units
+XC3_4_0 b3_4 x3 cap_cmim w=1.47u l=1.47u
+XC3_4_1 b3_4 x3 cap_cmim w=1.47u l=1.47u
+XC3_4_2 b3_4 x3 cap_cmim w=1.47u l=1.47u
+XS3_3 b3_3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ bit 3, 2 units
+XC3_3_0 b3_3 x3 cap_cmim w=1.47u l=1.47u
+XC3_3_1 b3_3 x3 cap_cmim w=1.47u l=1.47u
+XS3_2 b3_2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 2, 1 unit
+XC3_2_0 b3_2 x3 cap_cmim w=1.47u l=1.47u
 
 * stage 4
-XMN4S n4 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN4 x4 y3 n4 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP4 x4 y3 p4 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP4S p4 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN4R y4 x4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP4R y4 x4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
-XW4 x4 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT4_4_0 x4 trim_b4 t4_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU4_4_0 x4 TRIM4 t4_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK4_4_0 t4_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC4_4_0 t4_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT4_4_1 x4 trim_b4 t4_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU4_4_1 x4 TRIM4 t4_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK4_4_1 t4_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC4_4_1 t4_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT4_4_2 x4 trim_b4 t4_4_2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU4_4_2 x4 TRIM4 t4_4_2 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK4_4_2 t4_4_2 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC4_4_2 t4_4_2 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT4_3_0 x4 trim_b3 t4_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU4_3_0 x4 TRIM3 t4_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK4_3_0 t4_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC4_3_0 t4_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT4_3_1 x4 trim_b3 t4_3_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU4_3_1 x4 TRIM3 t4_3_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK4_3_1 t4_3_1 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC4_3_1 t4_3_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
+XMP4S p4 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMP4 x4 y3 p4 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN4 x4 y3 n4 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN4S n4 nb VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMN4D r4 x4 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP4D r4 x4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN4A s4 r4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP4A s4 r4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN4B y4 s4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP4B y4 s4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XW4 x4 VSSA cparasitic c=1f
+XS4_4 b4_4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u $ bit 4, 3 units
+XC4_4_0 b4_4 x4 cap_cmim w=1.47u l=1.47u
+XC4_4_1 b4_4 x4 cap_cmim w=1.47u l=1.47u
+XC4_4_2 b4_4 x4 cap_cmim w=1.47u l=1.47u
+XS4_3 b4_3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 3, 1 unit
+XC4_3_0 b4_3 x4 cap_cmim w=1.47u l=1.47u
+XS4_2 b4_2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 2, 1 unit
+XC4_2_0 b4_2 x4 cap_cmim w=1.47u l=1.47u
+XS4_1 b4_1 TRIM1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 1, 1 unit
+XC4_1_0 b4_1 x4 cap_cmim w=1.47u l=1.47u
 
 * stage 5
-XMN5S n5 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN5 x5 y4 n5 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP5 x5 y4 p5 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP5S p5 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN5R y5 x5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP5R y5 x5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
-XW5 x5 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT5_4_0 x5 trim_b4 t5_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU5_4_0 x5 TRIM4 t5_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK5_4_0 t5_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC5_4_0 t5_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT5_4_1 x5 trim_b4 t5_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU5_4_1 x5 TRIM4 t5_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK5_4_1 t5_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC5_4_1 t5_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT5_3_0 x5 trim_b3 t5_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU5_3_0 x5 TRIM3 t5_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK5_3_0 t5_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC5_3_0 t5_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT5_2_0 x5 trim_b2 t5_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU5_2_0 x5 TRIM2 t5_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK5_2_0 t5_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC5_2_0 t5_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT5_1_0 x5 trim_b1 t5_1_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU5_1_0 x5 TRIM1 t5_1_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK5_1_0 t5_1_0 trim_b1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC5_1_0 t5_1_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
+XMP5S p5 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMP5 x5 y4 p5 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN5 x5 y4 n5 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN5S n5 nb VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMN5D r5 x5 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP5D r5 x5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN5A s5 r5 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP5A s5 r5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN5B y5 s5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP5B y5 s5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XW5 x5 VSSA cparasitic c=1f
+XS5_4 b5_4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u $ bit 4, 3 units
+XC5_4_0 b5_4 x5 cap_cmim w=1.47u l=1.47u
+XC5_4_1 b5_4 x5 cap_cmim w=1.47u l=1.47u
+XC5_4_2 b5_4 x5 cap_cmim w=1.47u l=1.47u
+XS5_3 b5_3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 3, 1 unit
+XC5_3_0 b5_3 x5 cap_cmim w=1.47u l=1.47u
+XS5_2 b5_2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 2, 1 unit
+XC5_2_0 b5_2 x5 cap_cmim w=1.47u l=1.47u
+XS5_1 b5_1 TRIM1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 1, 1 unit
+XC5_1_0 b5_1 x5 cap_cmim w=1.47u l=1.47u
 
-* stage 6
-XMN6S n6 NBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA sink, two reference widths
-XMN6 x6 y5 n6 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, small drain on the slow node
-XMP6 x6 y5 p6 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch, small drain on the slow node
-XMP6S p6 pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA source, twice the diode
-XMN6R y6 x6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restoring, long against crowbar current
-XMP6R y6 x6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restoring, trip near mid supply
-XW6 x6 VSSA cparasitic c=1f $ 10 um to the trim units
-XMT6_4_0 x6 trim_b4 t6_4_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU6_4_0 x6 TRIM4 t6_4_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK6_4_0 t6_4_0 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC6_4_0 t6_4_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT6_4_1 x6 trim_b4 t6_4_1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU6_4_1 x6 TRIM4 t6_4_1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK6_4_1 t6_4_1 trim_b4 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC6_4_1 t6_4_1 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT6_3_0 x6 trim_b3 t6_3_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU6_3_0 x6 TRIM3 t6_3_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK6_3_0 t6_3_0 trim_b3 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC6_3_0 t6_3_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT6_2_0 x6 trim_b2 t6_2_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU6_2_0 x6 TRIM2 t6_2_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK6_2_0 t6_2_0 trim_b2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC6_2_0 t6_2_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-XMT6_1_0 x6 trim_b1 t6_1_0 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit gate, upper half
-XMU6_1_0 x6 TRIM1 t6_1_0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit gate, lower half
-XMK6_1_0 t6_1_0 trim_b1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parks an idle unit at ground, minimum
-XC6_1_0 t6_1_0 VSSA cap_cmim w=1.63u l=1.63u $ one trim unit, 4 fF for about 1.5 ns
-
-* output buffer
-XMO1N o1 y6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMO1P o1 y6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMO2N OUT o1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives three flip-flop clocks and the test gate
-XMO2P OUT o1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives three flip-flop clocks and the test gate
+* output
+XMON OUT y5 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives three flip-flop clocks and the test gate
+XMOP OUT y5 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives three flip-flop clocks and the test gate
 .ends

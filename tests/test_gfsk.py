@@ -44,4 +44,8 @@ def test_burst_file_matches_its_generator():
     bits = (case / "gfsk_burst.bits").read_text().split("\n", 1)[1].strip()
     expected = np.random.default_rng(make_gfsk.SEED).integers(0, 2, make_gfsk.BITS)
     assert bits == "".join(str(int(bit)) for bit in expected)
-    assert math.isclose(make_gfsk.FIRST_HOLD, 1.325e-6)
+
+
+def test_burst_starts_at_the_hold_of_the_first_converting_frame():
+    from phase_adc import macro
+    assert math.isclose(macro.hold(1), 1.325e-6)

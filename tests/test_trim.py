@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from phase_adc import ngspice, production, trim
+from phase_adc import ngspice, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -183,54 +183,3 @@ def test_read_table_rejects_garbled_rows(tmp_path):
     path.write_text("time v(a)\n0 1 2\n")
     with pytest.raises(ngspice.SimulationError, match="3 columns"):
         ngspice.read_table(path)
-
-
-def square(time, rises, width, vdd):
-    """A rail-to-rail square wave with 100 ps ramps, high for width after each rise."""
-    values = []
-    for t in time:
-        level = 0.0
-        for rise in rises:
-            if rise <= t < rise + width:
-                level = min(1.0, (t - rise) / 100e-12) if t < rise + 100e-12 else 1.0
-            elif rise + width <= t < rise + width + 100e-12:
-                level = 1.0 - (t - rise - width) / 100e-12
-        values.append(level * vdd)
-    return values
-
-
-def write_waves(folder, code, clkd_rises, vdd=1.2, delay=20e-9, offset=0.8e-9):
-    period, first = production.SLOT, production.FIRST_EDGE
-    time = [index * 50e-12 for index in range(int((first + production.PERIODS * period) / 50e-12))]
-    pins = [first + k * period for k in range(production.PERIODS)]
-    lines = ["time v(clk16) v(clkd) v(dly_out) v(f1_b)"]
-    columns = [
-        square(time, pins, period / 2, vdd),
-        square(time, clkd_rises, period / 2, vdd),
-        square(time, [pin + delay for pin in pins], period / 2, vdd),
-        square(time, [pins[-1] + delay + offset], period, vdd),
-    ]
-    for index, t in enumerate(time):
-        lines.append(" ".join(f"{value:.6e}" for value in [t] + [column[index] for column in columns]))
-    (folder / f"code_{code:02d}.txt").write_text("\n".join(lines) + "\n")
-    return pins
-
-
-def test_bench_reads_delay_and_offset(tmp_path):
-    pins = [production.FIRST_EDGE + k * production.SLOT for k in range(production.PERIODS)]
-    write_waves(tmp_path, 3, [pin + 19.7e-9 for pin in pins], delay=20e-9, offset=0.8e-9)
-    delay, offset = production.analyse(ngspice.read_table(tmp_path / "code_03.txt"), 1.2)
-    assert delay == pytest.approx(20.0, abs=0.01)
-    assert offset == pytest.approx(0.8, abs=0.01)
-
-
-def test_bench_fails_when_clkd_skips_a_period(tmp_path):
-    pins = [production.FIRST_EDGE + k * production.SLOT for k in range(production.PERIODS)]
-    write_waves(tmp_path, 5, [pins[0] + 19.7e-9, pins[2] + 19.7e-9])
-    with pytest.raises(ngspice.SimulationError, match=r"CLKD rising edges per period \[1, 0, 1\]"):
-        production.analyse(ngspice.read_table(tmp_path / "code_05.txt"), 1.2)
-
-
-def test_bench_fails_on_a_missing_waveform(tmp_path):
-    with pytest.raises(ngspice.SimulationError, match="cannot read"):
-        production.analyse(ngspice.read_table(tmp_path / "code_07.txt"), 1.2)

@@ -1,0 +1,269 @@
+import math
+import os
+
+from benches.offset import (BEFORE_DECISION, BREAK_BEFORE_MAKE, CODE_BITS, READ, STOP, TIME_STEP, ZERO_READ, ZERO_STOP,
+                            edge, parse, pwl, threshold_mv, waveform)
+from phase_adc import ngspice
+
+# follower output as the gates see it through C_AZ: output resistance, kickback shunt, series capacitor
+FOLLOWER_LEVEL = 0.6
+FOLLOWER_OHMS = 10e3
+
+MID_CODE = 64
+# codes whose thresholds give each cell's weight: zero, every binary bit alone, then the three segments
+CODES = (0, 1, 2, 4, 8, 16, 32, 64, 96, 127)
+# the two end codes are found over the whole range, the others in a window about the straight line between them
+END_RANGE_MV = 14.0
+END_STEPS = 14
+WINDOW_MV = 0.6
+WINDOW_STEPS = 9
+AFTER_RANGE_MV = 0.4
+AFTER_STEPS = 8
+
+GATES = "v(gsp) - v(gsn) - v(grp) + v(grn)"
+
+
+# a code's threshold is taken from one decision, the input stepping at the falling edge of slot 4 and the
+# comparator firing one slot later
+SINGLE_READ = edge(5, True) + (READ - edge(6, True))
+SINGLE_BEFORE = edge(5, True) - 1e-9
+SINGLE_STOP = SINGLE_READ + 1e-9
+
+
+def logic_inputs(single=False):
+    """Auto-zero ends at edge 4, the zero-input decision fires in slot 4, the input steps at the falling edge of
+    slot 5 and the compare fires in slot 6, as in the whole sequence. A single decision steps the input at the
+    falling edge of slot 4 and fires in slot 5."""
+    if single:
+        return {
+            "az": [1, (edge(4), 0)],
+            "az_b": [0, (edge(4), 1)],
+            "step": [0, (edge(4, True), 1)],
+            "clkc": [0, (edge(5, True), 1), (edge(6), 0)],
+        }
+    return {
+        "az": [1, (edge(4), 0)],
+        "az_b": [0, (edge(4), 1)],
+        "step": [0, (edge(5, True) + BREAK_BEFORE_MAKE, 1)],
+        "clkc": [0, (edge(4, True), 1), (edge(5), 0), (edge(6, True), 1), (edge(7), 0)],
+    }
+
+
+def deck(control, vdd):
+    """The comparator alone, each gate on a 2.3 pF series capacitor from a follower-like source, auto-zeroed to a
+    bias made as the buffer makes it."""
+    drives = []
+    for name, transitions in logic_inputs().items():
+        drives.append(f"v_{name} {name}_logic 0 {pwl(waveform(transitions, vdd))}")
+        if name != "step":
+            drives.append(f"x_{name} {name} {name}_logic vddd 0 sg13g2_buf_1")
+    drives = "\n".join(drives)
+    gates = []
+    for side, sign in (("sp", "+"), ("sn", "-"), ("rp", "+"), ("rn", "-")):
+        gate = "g" + side
+        input_term = f" {sign} v(input) / 2 * v(step_logic) / {vdd}" if side in ("sp", "sn") else ""
+        gates += [f"b_{side} {side}_source 0 v = {FOLLOWER_LEVEL}{input_term}",
+                  f"r_{side} {side}_source f{side} {FOLLOWER_OHMS:g}",
+                  f"x_{side}_shunt f{side} 0 cap_cmim w=18.3u l=18.3u",
+                  f"x_{side}_series {gate} f{side} cap_cmim w=39u l=39u",
+                  f"x_{side}_az_n {gate} az vaz 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+                  f"x_{side}_az_p {gate} az_b vaz vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u "
+                  "pd=1.68u",
+                  f"x_{side}_wire {gate} 0 cparasitic c=4f"]
+    gates = "\n".join(gates)
+    bits = "\n".join(f"v_ofs{bit} ofs{bit} 0 dc 0" for bit in range(CODE_BITS))
+    return f"""comparator offset after its own code search
+{ngspice.preamble()}{ngspice.standard_cells("sg13g2_buf_1")}
+v_input input 0 dc 0
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+
+* reference and auto-zero bias as in the buffer
+i_bias vddd nbd 1u
+x_reference nbd nbd 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+x_vaz_sink vaz nbd 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+x_vaz_diode vaz vaz vddd vddd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_vaz_decoupling vaz 0 cap_cmim w=20u l=20u
+
+{gates}
+
+{drives}
+
+{bits}
+
+xcmp vdda 0 nbd gsp gsn grp grn clkc ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 out out_b comparator
+c_out out 0 5f
+c_out_b out_b 0 5f
+
+* the operating point would leave the output latch metastable
+.ic v(out)=0 v(out_b)={{vdd}}
+
+.control
+{control}
+.endc
+"""
+
+
+class Script:
+    """Lines of an ngspice control script, its vectors declared before the first analysis so that they keep
+    their values from one analysis to the next."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.names = ["invalid", "lo", "hi", "lo_first", "hi_first", "x_lo", "x_hi", "k", "pin", "out_level", "high",
+                      "gates_compare"]
+        self.lines = []
+
+    def declare(self, *names):
+        self.names += [name for name in names if name not in self.names]
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def text(self):
+        return "\n".join([f"let {name} = 0" for name in self.names] + ["save v(out) v(gsp) v(gsn) v(grp) v(grn)"]
+                         + self.lines)
+
+    def code(self, code):
+        for bit in range(CODE_BITS):
+            self.add(f"alter v_ofs{bit} dc = {self.vdd if code >> bit & 1 else 0}")
+
+    def decision(self, time):
+        self.add(f"meas tran out_level find v(out) at={time:.4e}", "let high = 0",
+                 f"if out_level > {0.5 * self.vdd:.4f}", "  let high = 1", "end",
+                 f"if out_level > {0.2 * self.vdd:.4f}", f"  if out_level < {0.8 * self.vdd:.4f}",
+                 "    let invalid = invalid + 1", "  end", "end")
+
+    def code_search(self, name):
+        """One zero-input decision a bit, most significant first, keeping the bit where the decision is low."""
+        bits = [f"{name}_b{bit}" for bit in range(CODE_BITS)]
+        self.declare(*bits, f"{name}_code")
+        self.code(0)
+        for bit in reversed(range(CODE_BITS)):
+            self.add(f"alter v_ofs{bit} dc = {self.vdd}", f"tran {TIME_STEP:g} {ZERO_STOP:.4e}")
+            self.decision(ZERO_READ)
+            self.add("if high > 0.5", f"  alter v_ofs{bit} dc = 0", f"  let {name}_b{bit} = 0", "else",
+                     f"  let {name}_b{bit} = 1", "end")
+        self.add(f"let {name}_code = " + " + ".join(f"{1 << bit} * {name}_b{bit}" for bit in range(CODE_BITS)),
+                 f"echo \"figure {name}_code $&{name}_code\"")
+
+    def single(self, on):
+        """Switches between the whole sequence and a single decision."""
+        for name in ("step", "clkc"):
+            points = " ".join(f"{value:.6g}" for value in waveform(logic_inputs(on)[name], self.vdd))
+            self.add(f"alter @v_{name}[pwl] = [ {points} ]")
+
+    def bisection(self, name, centre, half_range, steps, single=False):
+        """Bisection of the input step (V, centre may be a vector expression) for the compare that turns OUT high,
+        echoing the first range, the bracketing inputs and the gate differences read just before the two
+        bracketing decisions."""
+        stop, before, read = (SINGLE_STOP, SINGLE_BEFORE, SINGLE_READ) if single else (STOP, BEFORE_DECISION, READ)
+        self.add(f"let lo = {centre} - {half_range:.6g}", f"let hi = {centre} + {half_range:.6g}",
+                 "let lo_first = lo", "let hi_first = hi", "let x_lo = 0", "let x_hi = 0", "let k = 0",
+                 f"while k < {steps}",
+                 "  let pin = (lo + hi) / 2", "  alter v_input dc = $&pin",
+                 f"  tran {TIME_STEP:g} {stop:.4e}", f"  let wave_gates = {GATES}",
+                 f"  meas tran gates_compare find wave_gates at={before:.4e}")
+        self.decision(read)
+        self.add("  if high > 0.5", "    let hi = pin", "    let x_hi = gates_compare", "  else", "    let lo = pin",
+                 "    let x_lo = gates_compare", "  end", "  let k = k + 1", "end",
+                 f"echo \"bracket {name} $&lo_first $&hi_first $&lo $&hi $&x_lo $&x_hi\"")
+
+
+def sequence(vdd):
+    script = Script(vdd)
+    script.declare("end_low", "end_high")
+
+    # the logic's search, then the residue through the whole sequence
+    script.code_search("zero")
+    script.bisection("after", 0, AFTER_RANGE_MV / 1000, AFTER_STEPS)
+
+    # thresholds of the code, the end codes first
+    script.single(True)
+    for code, vector in ((0, "end_low"), (127, "end_high")):
+        script.code(code)
+        script.bisection(f"code{code}", 0, END_RANGE_MV / 1000, END_STEPS, single=True)
+        script.add(f"let {vector} = (lo + hi) / 2")
+    for code in CODES:
+        if code in (0, 127):
+            continue
+        script.code(code)
+        script.bisection(f"code{code}", f"end_low + {code / 127:.6f} * (end_high - end_low)", WINDOW_MV / 1000,
+                         WINDOW_STEPS, single=True)
+    script.add("echo \"figure invalid $&invalid\"")
+    return script
+
+
+def cell_weights(thresholds):
+    """Weights in mV of the code's cells from the thresholds at CODES: the five binary bits, then the three
+    segments, which OFS5 and OFS6 switch on one after another (32 turns on the first, 64 the second, 96 the
+    third). A higher code moves the threshold down, so every weight of a working cell is positive."""
+    missing = [code for code in CODES if code not in thresholds]
+    if missing:
+        raise ValueError(f"thresholds missing for codes {missing}")
+    zero = thresholds[0]
+    weights = [zero - thresholds[1 << bit] for bit in range(5)]
+    weights.append(thresholds[16] - thresholds[32] + weights[4])
+    weights.append(thresholds[32] - thresholds[64])
+    weights.append(thresholds[64] - thresholds[96])
+    return weights
+
+
+def code_thresholds(weights, zero):
+    """Threshold at every code from the cell weights, the cells adding up."""
+    if len(weights) != 8:
+        raise ValueError(f"{len(weights)} cell weights, expected 8")
+    result = []
+    for code in range(1 << CODE_BITS):
+        low, segments = code & 31, code >> 5
+        shift = sum(weights[bit] for bit in range(5) if low >> bit & 1) + sum(weights[5:5 + segments])
+        result.append(zero - shift)
+    return result
+
+
+def code_figures(thresholds):
+    """Step and span of the code, in mV at the gates, as equivalent inputs: a step is how far one code up moves
+    the threshold down, and the span runs from code 0 to code 127 about mid code."""
+    weights = cell_weights(thresholds)
+    curve = code_thresholds(weights, thresholds[0])
+    steps = [before - after for before, after in zip(curve, curve[1:])]
+    if not all(math.isfinite(step) for step in steps):
+        raise ValueError("a step is not a number")
+    return {
+        "ofs_step_min_mv": min(steps),
+        "ofs_step_max_mv": max(steps),
+        "ofs_span_low_mv": thresholds[MID_CODE] - thresholds[0],
+        "ofs_span_high_mv": thresholds[MID_CODE] - thresholds[127],
+        "ofs_superposition_mv": (thresholds[0] - thresholds[127]) - (curve[0] - curve[127]),
+    }
+
+
+def summary(figures, brackets):
+    if figures.get("invalid") is None:
+        raise ngspice.SimulationError("invalid is missing from the log")
+    if figures["invalid"] != 0:
+        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
+    try:
+        thresholds = {code: threshold_mv(brackets[f"code{code}"]) for code in CODES}
+        result = {"code": figures["zero_code"], "after_mv": threshold_mv(brackets["after"])}
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"{missing.args[0]} is missing from the log") from None
+    try:
+        result.update(code_figures(thresholds))
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    return result
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError("SIGNOFF_VDD is not set to a number; run the bench through signoff") from None
+    log = ngspice.run(deck(sequence(vdd).text(), vdd), "comparator_offset")
+    for name, value in summary(*parse(log)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

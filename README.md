@@ -16,26 +16,31 @@ production trim procedure is Python.
 
 ```
  IP IN QP QN ──► buffer: I/Q hold, input mux ──► signal followers ──► C_AZ ──┐
-                                                                            ├──► comparator ──► SAR logic ──► DOUT[3:0] VALID
- REFP REFN ────► pvcn: L1..L3 on caps, sign swap, zero ──► reference followers ──► C_AZ ──┘
- CLK16 ──► delay (TRIM[4:0]) ──► CLKD ──► drivers: retime F1..F3 on CLKD ──► pvcn sampling switches
- IBIAS ──► buffer bias mirror ──► followers, delay
+                                                                            ├──► comparator: two tails, OFS ──► SAR logic ──► DOUT[3:0] VALID
+ REFP REFN ────► pvcn: L1..L3 on caps, sign swap, zero ──► reference followers ──► C_AZ ──┘        ▲                       │
+                                                                                                  └── OFS[6:0] ◄──────────┤
+ CLK16 ──► gate (edges 15 to 3) ──► delay (TRIM[4:0]) ──► CLKD ──► drivers: retime F1..F3 ──► pvcn sampling switches
+ IBIAS ──► buffer bias mirror ──► followers, follower boost, delay, comparator tails      BOOST, GATE ◄─┘
 ```
 
 | block | file | contents |
 |---|---|---|
 | buffer | spice/buffer.spice | I/Q track-and-hold (200 fF), input mux with dummies, four matched NMOS followers, four 2.3 pF series capacitors C_AZ, auto-zero switches, IBIAS mirror, VAZ bias |
-| pvcn | spice/pvcn.spice | three differential 200 fF pairs with PMOS sampling switches, selector with sign swap and zero |
-| comparator | spice/comparator.spice | four-input StrongArm with PMOS input pairs sharing one tail, set-reset latch |
-| delay | spice/delay.spice | six current-starved stages with restoring inverters, 31 identical trim units spread over the stages |
+| pvcn | spice/pvcn.spice, layout/pvcn.tcl | three differential 200 fF pairs with PMOS sampling switches and injection dummies, selector with sign swap and zero; drawn in Magic, every whole-macro bench simulates its extraction |
+| comparator | spice/comparator.spice | four-input StrongArm with PMOS input pairs on two matched current-source tails, 7-bit offset code OFS, set-reset latch |
+| delay | spice/delay.spice | gate passing CLK16 edges 15 to 3, current-starved stages with supply- and temperature-compensated sources, binary groups of identical trim units |
 | drivers | spice/drivers.spice | kit standard cells: CLK16 input buffer, CLKD flip-flops for F1..F3, break-before-make switch drivers, DLY_OUT gate |
 | core | spice/core.spice | instances of the five leaves and the wire loads between them |
 | phase_adc | spice/phase_adc.spice | core, a kit buffer taking the comparator's decision, and the SAR logic, which is cosimulated in Icarus through d_cosim |
-| SAR logic | rtl/sar_ctrl.sv | frame counter aligned by SYNC, slot table, SAR register, DOUT and VALID |
+| SAR logic | rtl/sar_ctrl.sv | frame counter aligned by SYNC, slot table, SAR register, offset-code search and up/down counter, delay gate, follower boost, DOUT and VALID |
 
 ## Results
 
-The tables hold the figures of the first cut, all on the schematic. Run E made every figure below
+The tables hold the figures of the first cut, all on the schematic. The circuits have changed since
+(version 2 of the plan: two-tail comparator with an offset code, boosted followers, gated and
+compensated delay, drawn network), and no whole sign-off run of the present circuits has been made
+yet, so these figures describe commit 8ed6e87 only. The present circuits' own figures so far are
+listed after the tables. Run E made every figure below
 except the logic rows (run B, which E repeated with the same figures): it is `.ci/run` on a clean
 clone of commit 8ed6e87, which runs `make test` and so `signoff run signoff/phase_adc.toml` whole.
 The full set at every corner is printed by `make test`, whose last line is the verdict.
@@ -79,6 +84,30 @@ because each level has one slot to settle through its follower while the held I 
 is listed as gain_ratio. At tt a reference 3% short accounts for the 0.2 LSB by which the 22.5
 degree transition falls late.
 
+Figures of the present circuits, each from one bench at one corner:
+
+| figure | value | target | source | run |
+|---|---|---|---|---|
+| network_error, the network alone | 0.356 mV at tt | at most 8 mV | extracted | G |
+| worst held level, slot 4 to slot 12, at ff, 85 C, 1.08 V | -0.65 mV | 1.0 mV for the whole L1 error | extracted | H |
+| follower settling at the decision, largest step | 0.051% at tt | at most 0.1% | schematic | I |
+| g_r/g_s in the settling bench | 1.0002 at tt | 1 ± 0.002 | schematic | I |
+| g_r/g_s in the references bench of the whole macro, first-cut comparator | 1.033 at tt | 1 ± 0.002 | schematic, network extracted | J |
+| cost of a simulated microsecond of the whole macro at tt, first-cut delay and comparator | 150 s | 40 s | schematic, network extracted | K |
+| the same with the new delay, first-cut comparator | 80 s | 40 s | schematic, network extracted | L |
+| the same with the new delay and the two-tail comparator | 120 s | 40 s | schematic, network extracted | M |
+| the same under gear integration | 132 s | 40 s | schematic, network extracted | N |
+| transition_22p5 under gear integration, trim code 20 | 0.1 LSB at tt | at most 0.4 LSB | schematic, network extracted | N |
+
+Run G is `signoff run signoff/pvcn.toml`, which also passes DRC and LVS on the drawn network (SIGNOFF
+PASS), and H is `signoff sim signoff/pvcn.toml network --corner ff_hot --at vdd=1.08`. Run I is
+`signoff sim signoff/phase_adc.toml settling --corner tt`. Runs J to M are copies of the working tree
+with a bench configuration of their own: J the references bench at tt, K and L one segment of two
+conversions at tt (3 µs, 448 s and 240 s of one core), M the first segment of the transition bench at
+tt (6 µs, 722 s). The second segment of M stopped with 'timestep too small' 3.28 µs in. Run N is
+the whole transition bench at tt with gear integration (two segments of 6 µs, 797 and 788 s), which
+the whole-macro configuration now uses.
+
 ## Ports
 
 | pin | direction | function |
@@ -106,7 +135,10 @@ A frame is one REFCLK period of sixteen CLK16 slots, and slot s starts at CLK16 
 |---|---|
 | 13 to 3 | I/Q track, hold at the start of slot 4 |
 | 0, 1, 2 | pair k of the network tracks in slot k − 1 alone and holds at CLKD edge k |
-| 13 to 4 | auto-zero: follower inputs at VCM, comparator gates at VAZ |
+| 13 to 3 | auto-zero: follower inputs at VCM, comparator gates at VAZ until edge 4 |
+| 4 | zero-input decision, which steps the offset code's up/down counter |
+| 3 to 12 | follower boost (BOOST) |
+| 14 to 3 | delay gate open from the falling edge in slot 14 to the falling edge in slot 3 |
 | 5, 6 | Q against zero |
 | 7, 8 | I against L4 (zero) |
 | 9, 10 | I against L2 or L6 |
@@ -116,6 +148,11 @@ Inputs return to VCM on the rising edge of a step's first slot and take their le
 edge, and the comparator fires on the falling edge of the second slot. The first SYNC after reset
 only sets the frame count. VALID is asserted only in frames whose SYNC rose exactly where the count
 expected it, so a missing SYNC or a reset leaves VALID low until the count is aligned again.
+
+The frame begun by the first SYNC after reset converts nothing. It searches the offset code OFS, one
+zero-input decision a bit from slot 4 to slot 10, most significant first, and feeds two more
+decisions in slots 11 and 12 to the counter. From then on the counter takes the decision of slot 4
+of each frame and moves OFS by one step when it reaches four either way.
 
 ## Production trim
 
@@ -146,16 +183,27 @@ The project needs, on the machine:
 | Icarus Verilog | the SAR logic, compiled for d_cosim |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and standard cells |
 | Python 3 with numpy and pytest | benches, trim procedure and tests (requirements.txt) |
+| Magic | draws the network from layout/pvcn.tcl with the kit's device generators |
+| KLayout | the layout pictures (`make pictures`); signoff runs the kit's DRC deck with it |
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | installs what is missing, compiles the logic and runs the GFSK burst at typical, printing codes and bits |
-| `make test` | the Python tests, then `signoff run signoff/phase_adc.toml` whole, then the open items |
-| `python3 -m benches.make_gfsk` | writes the GFSK stimulus in tests/cases/ |
+| `make test` | the Python tests, then `signoff run` whole on every configuration in signoff/, then the open items |
+| `make layout` | draws the network into build/layout/pvcn.gds |
+| `make crossings` | the blocks' shortest benches at the range crossings (signoff/crossings/crossings.toml), outside CI |
+| `make offset200` | the offset bench with 200 seeds at tt, outside CI |
+| `make pictures` | doc/layout_pvcn.png from the drawn network |
+| `python3 -m benches.make_gfsk` | writes the GFSK bit pattern in tests/cases/ |
 
-Simulation cost. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
+Long records run as segments side by side (benches/segments.py). Each segment starts from reset
+with SYNC at once, spends its frame 0 on the offset search and converts in the frames after it: the
+sectors bench in four segments of four conversions, the GFSK burst in six of five codes (each
+repeating the last code of the one before), the transition bench in two of five.
+
+Simulation cost of the first cut. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
 (a 300 ns profile at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are the operating
 point; in run E the 16 µs sectors deck took 42 to 50 minutes a corner and the 26 µs GFSK burst 70
 minutes, with all eight cores busy). The delay line takes most of the iterations, because every
