@@ -1,8 +1,8 @@
 import math
-import os
 
-from benches.offset import (BEFORE_DECISION, BREAK_BEFORE_MAKE, CODE_BITS, READ, STOP, TIME_STEP, ZERO_READ, ZERO_STOP,
-                            edge, parse, pwl, threshold_mv, waveform)
+from benches import offset
+from benches.offset import (BEFORE_DECISION, BREAK_BEFORE_MAKE, CODE_BITS, READ, STOP, TIME_STEP, edge, pwl,
+                            threshold_mv, waveform)
 from phase_adc import ngspice
 
 # follower output as the gates see it through C_AZ: output resistance, kickback shunt, series capacitor
@@ -104,48 +104,15 @@ c_out_b out_b 0 5f
 """
 
 
-class Script:
-    """Lines of an ngspice control script, its vectors declared before the first analysis so that they keep
-    their values from one analysis to the next."""
+class Script(offset.Script):
+    """The offset bench's control script, with the comparator's own vectors and probes."""
+
+    probes = ("v(out)", "v(gsp)", "v(gsn)", "v(grp)", "v(grn)")
 
     def __init__(self, vdd):
-        self.vdd = vdd
+        super().__init__(vdd)
         self.names = ["invalid", "lo", "hi", "lo_first", "hi_first", "x_lo", "x_hi", "k", "pin", "out_level", "high",
                       "gates_compare"]
-        self.lines = []
-
-    def declare(self, *names):
-        self.names += [name for name in names if name not in self.names]
-
-    def add(self, *lines):
-        self.lines += lines
-
-    def text(self):
-        return "\n".join([f"let {name} = 0" for name in self.names] + ["save v(out) v(gsp) v(gsn) v(grp) v(grn)"]
-                         + self.lines)
-
-    def code(self, code):
-        for bit in range(CODE_BITS):
-            self.add(f"alter v_ofs{bit} dc = {self.vdd if code >> bit & 1 else 0}")
-
-    def decision(self, time):
-        self.add(f"meas tran out_level find v(out) at={time:.4e}", "let high = 0",
-                 f"if out_level > {0.5 * self.vdd:.4f}", "  let high = 1", "end",
-                 f"if out_level > {0.2 * self.vdd:.4f}", f"  if out_level < {0.8 * self.vdd:.4f}",
-                 "    let invalid = invalid + 1", "  end", "end")
-
-    def code_search(self, name):
-        """One zero-input decision a bit, most significant first, keeping the bit where the decision is low."""
-        bits = [f"{name}_b{bit}" for bit in range(CODE_BITS)]
-        self.declare(*bits, f"{name}_code")
-        self.code(0)
-        for bit in reversed(range(CODE_BITS)):
-            self.add(f"alter v_ofs{bit} dc = {self.vdd}", f"tran {TIME_STEP:g} {ZERO_STOP:.4e}")
-            self.decision(ZERO_READ)
-            self.add("if high > 0.5", f"  alter v_ofs{bit} dc = 0", f"  let {name}_b{bit} = 0", "else",
-                     f"  let {name}_b{bit} = 1", "end")
-        self.add(f"let {name}_code = " + " + ".join(f"{1 << bit} * {name}_b{bit}" for bit in range(CODE_BITS)),
-                 f"echo \"figure {name}_code $&{name}_code\"")
 
     def single(self, on):
         """Switches between the whole sequence and a single decision."""
@@ -256,13 +223,7 @@ def summary(figures, brackets):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise ngspice.SimulationError("SIGNOFF_VDD is not set to a number; run the bench through signoff") from None
-    log = ngspice.run(deck(sequence(vdd).text(), vdd), "comparator_offset")
-    for name, value in summary(*parse(log)).items():
-        print(f"{name} = {value:.6g}")
+    offset.run("comparator_offset", deck, sequence, summary)
 
 
 if __name__ == "__main__":

@@ -185,6 +185,8 @@ class Script:
     """Lines of an ngspice control script. Every vector is declared before the first analysis, so that it
     lives in the constant plot and keeps its value from one analysis to the next."""
 
+    probes = PROBES
+
     def __init__(self, vdd):
         self.vdd = vdd
         self.names = ["invalid", "lo", "hi", "x_lo", "x_hi", "k", "pin", "x", "base", "shifted", "out_level",
@@ -198,7 +200,7 @@ class Script:
         self.lines += lines
 
     def text(self):
-        return "\n".join([f"let {name} = 0" for name in self.names] + [f"save {' '.join(PROBES)}"] + self.lines)
+        return "\n".join([f"let {name} = 0" for name in self.names] + [f"save {' '.join(self.probes)}"] + self.lines)
 
     def code(self, code):
         for bit in range(CODE_BITS):
@@ -417,14 +419,19 @@ def summary(figures, brackets):
     return result
 
 
-def main():
+def run(name, deck, sequence, summary):
+    """Runs a bench's whole sequence in one ngspice run at the corner's supply and prints its figures."""
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise ngspice.SimulationError("SIGNOFF_VDD is not set to a number; run the bench through signoff") from None
-    log = ngspice.run(deck(sequence(vdd).text(), vdd), "offset")
-    for name, value in summary(*parse(log)).items():
-        print(f"{name} = {value:.6g}")
+    log = ngspice.run(deck(sequence(vdd).text(), vdd), name)
+    for figure, value in summary(*parse(log)).items():
+        print(f"{figure} = {value:.6g}")
+
+
+def main():
+    run("offset", deck, sequence, summary)
 
 
 if __name__ == "__main__":
