@@ -15,10 +15,10 @@ CODES = (0, 1, 2, 4, 8, 16, 32, 64, 96, 127)
 # the two end codes are found over the whole range, the others in a window about the straight line between them
 END_RANGE_MV = 14.0
 END_STEPS = 14
-WINDOW_MV = 0.6
-WINDOW_STEPS = 9
-AFTER_RANGE_MV = 0.4
-AFTER_STEPS = 8
+WINDOW_MV = 1.2
+WINDOW_STEPS = 10
+AFTER_RANGE_MV = 1.6
+AFTER_STEPS = 10
 
 GATES = "v(gsp) - v(gsn) - v(grp) + v(grn)"
 

@@ -40,16 +40,16 @@ MID_CODE = 64
 PROBE_MV = 10.0
 
 # bisections: half range and steps, in mV at the Q pins or at the gates
-AFTER_RANGE_MV = 0.6
-AFTER_STEPS = 6
-LEVEL_RANGE_MV = 0.8
-LEVEL_STEPS = 5
+AFTER_RANGE_MV = 1.6
+AFTER_STEPS = 8
+LEVEL_RANGE_MV = 3.2
+LEVEL_STEPS = 8
 LEVEL_PROBE_V = 0.2
 GATE_RANGE_MV = 6.0
 GATE_STEPS = 7
 DELVTO_MV = 1.0
-DELVTO_RANGE_MV = 0.6
-DELVTO_STEPS = 5
+DELVTO_RANGE_MV = 1.2
+DELVTO_STEPS = 7
 # a higher threshold on the GSN input device reads as a positive offset at the inputs
 SHIFTED_DEVICE = "@n.xcmp.xm2.nsg13_lv_pmos[delvto]"
 

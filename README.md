@@ -108,6 +108,23 @@ tt (6 µs, 722 s). The second segment of M stopped with 'timestep too small' 3.2
 the whole transition bench at tt with gear integration (two segments of 6 µs, 797 and 788 s), which
 the whole-macro configuration now uses.
 
+Run O is `.ci/run` on a clean clone of commit c5400e5 beside ../shared, with an empty HOME. It
+ended with SIGNOFF FAIL for the macro and the comparator and SIGNOFF PASS for the network, after 65
+minutes in the macro's configuration and 14 in the comparator's. Its sectors, transition and GFSK
+runs were cut off by their 30 minute limit, and the offset runs of 17 of the 30 seeds (3 of 30 in the
+comparator's own bench) found a threshold outside their search range. What it did measure, all
+schematic with the network extracted:
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| reference_error | at most 8 mV | 0.35 | 2.90 | 4.20 | O |
+| trim code picked at 1.2 V and 27 C | | 20 | 16 | 24 | O |
+| g_r/g_s in the references bench | 1 ± 0.002 | 1.016 | 1.026 | 1.004 | O |
+| trim_below | at least 15 ns | 20.83 | 25.34 | 19.21 | O |
+| trim_above | at least 15 ns | 19.93 | 22.67 | 18.67 | O |
+| trim_step | at most 2.5 ns | 1.690 | 2.013 | 1.588 | O |
+| trim_monotonic | at least 0 ns | 1.127 | 1.317 | 0.963 | O |
+
 ## Ports
 
 | pin | direction | function |
