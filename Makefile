@@ -3,7 +3,7 @@ CONFIG := signoff/phase_adc.toml
 CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)))
 STAMP := build/.installed
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
-DRAWN := pvcn
+DRAWN := pvcn comparator
 comma := ,
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

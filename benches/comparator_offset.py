@@ -136,6 +136,26 @@ class Script(offset.Script):
                  "    let x_lo = gates_compare", "  end", "  let k = k + 1", "end",
                  f"echo \"bracket {name} $&lo_first $&hi_first $&lo $&hi $&x_lo $&x_hi\"")
 
+    def code_thresholds(self, wide_steps=None):
+        """Thresholds of the code, the end codes first and the others in a window about the line between them.
+        With wide_steps, a threshold that ends at an edge of its window is searched again over the whole range,
+        and the later bracket replaces the first."""
+        self.single(True)
+        for code, vector in ((0, "end_low"), (127, "end_high")):
+            self.code(code)
+            self.bisection(f"code{code}", 0, END_RANGE_MV / 1000, END_STEPS, single=True)
+            self.add(f"let {vector} = (lo + hi) / 2")
+        for code in CODES:
+            if code in (0, 127):
+                continue
+            self.code(code)
+            self.bisection(f"code{code}", f"end_low + {code / 127:.6f} * (end_high - end_low)", WINDOW_MV / 1000,
+                           WINDOW_STEPS, single=True)
+            if wide_steps:
+                self.add("if lo = lo_first | hi = hi_first")
+                self.bisection(f"code{code}", 0, END_RANGE_MV / 1000, wide_steps, single=True)
+                self.add("end")
+
 
 def sequence(vdd):
     script = Script(vdd)
@@ -145,18 +165,7 @@ def sequence(vdd):
     script.code_search("zero")
     script.bisection("after", 0, AFTER_RANGE_MV / 1000, AFTER_STEPS)
 
-    # thresholds of the code, the end codes first
-    script.single(True)
-    for code, vector in ((0, "end_low"), (127, "end_high")):
-        script.code(code)
-        script.bisection(f"code{code}", 0, END_RANGE_MV / 1000, END_STEPS, single=True)
-        script.add(f"let {vector} = (lo + hi) / 2")
-    for code in CODES:
-        if code in (0, 127):
-            continue
-        script.code(code)
-        script.bisection(f"code{code}", f"end_low + {code / 127:.6f} * (end_high - end_low)", WINDOW_MV / 1000,
-                         WINDOW_STEPS, single=True)
+    script.code_thresholds()
     script.add("echo \"figure invalid $&invalid\"")
     return script
 
@@ -205,13 +214,21 @@ def code_figures(thresholds):
     }
 
 
-def summary(figures, brackets):
+def code_thresholds_mv(figures, brackets):
+    """{code: threshold in mV} of a run whose every decision resolved."""
     if figures.get("invalid") is None:
         raise ngspice.SimulationError("invalid is missing from the log")
     if figures["invalid"] != 0:
         raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
     try:
-        thresholds = {code: threshold_mv(brackets[f"code{code}"]) for code in CODES}
+        return {code: threshold_mv(brackets[f"code{code}"]) for code in CODES}
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"{missing.args[0]} is missing from the log") from None
+
+
+def summary(figures, brackets):
+    thresholds = code_thresholds_mv(figures, brackets)
+    try:
         result = {"code": figures["zero_code"], "after_mv": threshold_mv(brackets["after"])}
     except KeyError as missing:
         raise ngspice.SimulationError(f"{missing.args[0]} is missing from the log") from None

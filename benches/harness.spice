@@ -1,7 +1,7 @@
 * whole-macro testbench; the including deck defines the phase node phi and the parameters
 * trim (delay code), amplitude (I/Q amplitude relative to full scale) and tstop
 
-.param tref=100n period=1u slot=62.5n lead=25n rsource=5k
+.param tref=100n period=1u slot=62.5n lead=25n rsource=5k rpin=2k
 .param abit0={trim - 2*floor(trim/2)} abit1={floor(trim/2) - 2*floor(trim/4)}
 .param abit2={floor(trim/4) - 2*floor(trim/8)} abit3={floor(trim/8) - 2*floor(trim/16)}
 .param abit4={floor(trim/16)}
@@ -43,9 +43,15 @@ cin in 0 200f
 cqp qp 0 200f
 cqn qn 0 200f
 
-* clocks and logic inputs through kit buffers
+* clocks through kit buffers
 vclk clk_src 0 pulse(0 {vdd} {tref - lead - 0.1n} 200p 200p {slot/2 - 200p} {slot})
 vsync sync_src 0 pulse(0 {vdd} {tref - 0.1n} 200p 200p {period/2 - 200p} {period})
+xbclk clk16 clk_src vbench 0 sg13g2_buf_1
+xbsync sync sync_src vbench 0 sg13g2_buf_1
+
+* static pins
+* Reset, test and trim hold still while the macro converts, so a source behind a driver's output resistance
+* stands for each, and saves the transistors of seven buffers in every time step.
 vrst rst_src 0 pwl(0 0 50n 0 50.2n {vdd})
 vtest test_src 0 0
 vtrim0 trim0_src 0 {abit0*vdd}
@@ -53,15 +59,13 @@ vtrim1 trim1_src 0 {abit1*vdd}
 vtrim2 trim2_src 0 {abit2*vdd}
 vtrim3 trim3_src 0 {abit3*vdd}
 vtrim4 trim4_src 0 {abit4*vdd}
-xbclk clk16 clk_src vbench 0 sg13g2_buf_1
-xbsync sync sync_src vbench 0 sg13g2_buf_1
-xbrst rst_n rst_src vbench 0 sg13g2_buf_1
-xbtest test test_src vbench 0 sg13g2_buf_1
-xbtrim0 trim0 trim0_src vbench 0 sg13g2_buf_1
-xbtrim1 trim1 trim1_src vbench 0 sg13g2_buf_1
-xbtrim2 trim2 trim2_src vbench 0 sg13g2_buf_1
-xbtrim3 trim3 trim3_src vbench 0 sg13g2_buf_1
-xbtrim4 trim4 trim4_src vbench 0 sg13g2_buf_1
+rrst rst_src rst_n {rpin}
+rtest test_src test {rpin}
+rtrim0 trim0_src trim0 {rpin}
+rtrim1 trim1_src trim1 {rpin}
+rtrim2 trim2_src trim2 {rpin}
+rtrim3 trim3_src trim3 {rpin}
+rtrim4 trim4_src trim4 {rpin}
 
 * macro
 xdut vdda 0 vddd 0 ibias vcm ip in qp qn refp refn clk16 sync rst_n trim0 trim1 trim2 trim3 trim4 test

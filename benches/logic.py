@@ -82,7 +82,7 @@ def run(bench, names, argv=None):
 
 
 def main(argv=None):
-    return run(BENCH, ("failures", "checked"), argv)
+    return run(BENCH, ("failures", "checked", "request_changes"), argv)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ def body():
     nodes += [GATE.format(name=name) for name in ("gsp", "gsn", "grp", "grn")]
     nodes += [HOLD.format(name=name) for name in ("hip", "hin")]
     lines.append(".save " + " ".join(f"v({node})" for node in nodes))
-    lines.append(f".tran 0.5n {macro.edge(1, 12, True) * 1e9 + 5:.1f}n 0 2n")
+    lines.append(f".tran 0.5n {macro.edge(1, 12, True) * 1e9 + 5:.1f}n 0 {macro.MAX_STEP * 1e9:g}n")
     for k in (1, 2, 3):
         lines.append(f".meas tran level{k} find {difference(PAIR.format(k=k, side='p'), PAIR.format(k=k, side='n'))} at={read}")
 

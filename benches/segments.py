@@ -21,7 +21,7 @@ def body(phase_source, frames, table, power=False):
     """Deck body of one segment: its phase source, the transient to the last VALID, the codes into table."""
     stop = stop_time(frames)
     saves = OUTPUTS + (" v(vdda) i(vdda)" if power else "")
-    lines = [phase_source, f".save {saves}", f".tran 1n {stop * 1e9:.1f}n 0 2n",
+    lines = [phase_source, f".save {saves}", f".tran 1n {stop * 1e9:.1f}n 0 {macro.MAX_STEP * 1e9:g}n",
              "* measured in the control section, since a .meas line makes batch ngspice run the transient again",
              ".control", "run", "rusage all"]
     if power:

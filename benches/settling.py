@@ -100,9 +100,10 @@ def controls():
 SWITCH = "sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 # wiring of a pair node and of each reference line, as extracted from the drawn network
 PAIR_WIRE = "7f"
-RAIL_WIRE = "40.6f"
+RAIL_WIRE = "39.2f"
+RAIL_COUPLING = "1.4f"
 SAMPLING_SWITCH = "sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u"
-INJECTION_DUMMY = "sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u"
+INJECTION_DUMMY = "sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u"
 
 # input stage of the comparator as the followers' load: clock inverter, tail, the four input devices, the
 # regenerative latch and its reset, sized as in the comparator
@@ -162,6 +163,7 @@ def network(level9, level11):
         for index in range(2):
             lines.append(f"x_{side}_off{index} {side} vdda vcm vdda {SWITCH}")
         lines.append(f"x_{side}_rail {side} 0 cparasitic c={RAIL_WIRE}")
+    lines.append(f"x_rails rp rn cparasitic c={RAIL_COUPLING}")
     return lines
 
 

@@ -57,6 +57,24 @@ Wiring of the drawn reference lines
    7 fF, as the drawn RP, RN and pair nodes. Charge sharing with that wire divides a level by about
    0.84 on both paths alike.
 
+Selector gates coupled unequally into RP and RN
+   The whole-macro references bench read g_r/g_s = 1.016 at tt, where the settling bench read
+   1.0002. Saved waveforms of the last decision at 22.5 degrees showed both followers and both
+   C_AZ couplings equal within 0.05%, and L1 reaching the follower inputs 1.2% larger than the held
+   I, relative to what each held before it connected. The extraction gave the answer: each column
+   drew the RN selector's rail strap between two selector gates and the RP strap between a selector
+   gate and the dummy's gate, so R1P_B coupled 1.70 fF into RN and 1.26 fF into RP. As a level
+   connects, its selector gate falls by the supply and kicks RN 2 mV further than RP, which reads as
+   a larger level. The n columns now put the RN selector where the p columns put the RP selector,
+   and every selector gate rail couples into RP and RN within 0.08 fF. The buffer's follower inputs
+   now carry 43 fF (the rails' 40.6 fF with their 1.4 fF to each other counted again, since a
+   differential step sees it twice, and the 1 fF line), and its hold dummies the junctions that the
+   drawn dummies have (1.08 pF of source area, against 0.22 pF in the schematic). The references
+   bench at tt then reads g_r/g_s = 1.009 (schematic, network extracted). Reading the gates' zero
+   before the slot 4 decision instead of after it moves that figure by 0.4%, because the decision's
+   kickback lands on both paths with opposite signs, so a single-run reading cannot resolve the
+   remaining 0.5%. The settling bench, with the rails' coupling and the drawn dummies, reads 1.0003.
+
 Device generator and the smallest n-channel device
    The kit's generator draws a 0.3 µm wide n-channel device with a first-metal area and contact
    spacing that the kit's rules refuse, so the dummies' inverters use 0.6 µm.
@@ -137,6 +155,57 @@ Comparator offset outside the auto-zero
    (about 0.85 mV of the 1.13 mV sigma at the gates) stays outside the loop. It was not adopted.
    A scheme that also holds the latch inside the cancellation is still needed.
 
+Drawn comparator slower than its schematic
+   The comparator is drawn in seven device rows with a source-drain channel above and a gate
+   channel below each, joined by metal4 spines, the input devices split in halves as a
+   common-centroid quad, and the offset cells of the two tails mirrored about the latch's axis. It
+   is DRC clean and matches its schematic, but the extraction puts 73 and 72 fF on xa and xb, 73
+   and 70 fF on the tails and 14 fF on outa and outb, where the schematic estimated 3, 3 and 2 fF,
+   because every spine runs the height of the block and the offset cells hang on xa and xb. A
+   decision at 2 mV then takes 19.0 ns against 12.3 ns, and near balance each halving of the input
+   adds about 1 ns against 0.45 ns. In the 30-seed comparator_offset run on the extraction, 8 seeds
+   left 1 to 3 decisions unresolved at the read 29 ns after the comparator fires; the 22 others
+   give 0.116 mV sigma (0.131 mV on the schematic). Removing wiring from a copy of the extraction
+   put about 5 ns on xa and xb, 3 ns on outa and outb and 2 ns on the tails. Packing the channel
+   tracks, a compact block of offset cells beside the quad, or stronger tails or latch would mend
+   it. Until then the whole-macro configuration simulates the comparator's schematic (without the
+   wiring estimates, which the drawing replaced); with the extraction in place the transition bench
+   at ss_cold still read 0.1 LSB. On the way, the first spine order ran CLKC beside GRN (13.8 fF)
+   and NBD (10 fF) and stopped every decision, so the sensitive nets now sit in a block between
+   VSSA spines; unequal strap lengths on xa and xb put the zero code at 92 to 97 until the pair
+   members swapped sides from row to row (51 to 74 after); a p diffusion in an n-well narrower than
+   2.28 µm was read back as a bipolar device, so every well is at least 2.6 µm tall; and the kit's
+   generator draws a size that is an odd multiple of 5 nm 5 nm larger, so the offset cells' drawn
+   weights differ from the schematic's by up to 0.5%. On the extraction the offset code is not
+   monotonic (smallest step -0.107 mV at tt and -0.24 mV at ff_hot, largest 0.23 and 0.33 mV),
+   and at ss_cold and at tt with 1.08 V the ofs bench gives no figure because decisions stay
+   unresolved; whether the rounded sizes or the wiring unbalance the cells is not separated yet.
+
+Offset code step and span
+   The ofs bench (comparator alone, schematic, thresholds referred to the gates) finds a monotonic
+   code at every corner and supply, with a largest step of at most 0.161 mV, but a smallest step
+   of 0.098 mV at tt, 0.071 mV at ss_cold and 0.082 mV at ff_hot, and a span of only 5.6 to 5.8 mV
+   each way at ss_cold. The step is a current ratio over the input pair's gm, so it follows kT/q
+   (0.75 times its tt value at ss_cold, 1.2 times at ff_hot), and bits 1 and 2 sit 4 to 5% above
+   and 2 to 4.5% below their weights at every corner, where the cell comments promised 2%. Referred
+   to the follower inputs through G (0.77 to 0.81) the ss_cold span passes and the ff_hot largest
+   step (0.21 mV) fails. A step that does not follow kT/q, and binary cells built from whole units,
+   would mend both. Not mended yet.
+
+Offset code under mismatch
+   The 30-seed comparator_offset run found steps of -0.72 mV (at code 31 to 32) and +0.93 mV (95 to
+   96). A sensitivity run puts the cause in the threshold mismatch of the cells' conducting devices
+   (2.1 mV sigma at about 1.1 µm²), each referred to the gates at 0.021 to 0.032 mV per mV. A cell
+   swaps eight devices, so its weight carries about 0.13 mV sigma whatever its size, and a carry
+   that swaps six cells about 0.31 mV. The step uses about 4% of each cell device's current, so a
+   small long device whose whole current is steered between xa and xb would cut that error about
+   twentyfold, where enlarging the present devices would take sixty times their area. Not mended
+   yet.
+
+Comparator benches under trapezoidal integration
+   One ofs run at ff_hot and 1.2 V stopped with 'timestep too small' at the bias node under
+   trapezoidal integration, so the ofs and comparator_noise benches run under gear.
+
 Delay and drivers
 -----------------
 
@@ -216,6 +285,24 @@ Simulation cost of the delay and drivers
    delay alone went from 7.8 to 4.8 s, but the drivers' kit cells, about 400 devices, now dominate.
    In the whole macro at tt the new line brought one microsecond from 150 s to 80 s of one core.
 
+Switch drivers of transistors
+   The drivers were kit cells, 284 transistors: three reset flip-flops of 34 devices retiming the
+   pair enables onto CLKD, thirteen four-stage delay cells for the break-before-make edges and the
+   pairs' closing edges, and thirteen NAND gates. Every one of them is evaluated at every Newton
+   iteration of a whole-macro run. They are now hand-drawn cells of 121 transistors and five kit
+   cells of 14. Each flip-flop is a pass-gate master and slave with weak keepers, 15 devices, and
+   the three share one inverter pair on CLKD. Each follower input has one slow inverter on its zero
+   request, which delays every level switch of that input, and a NAND per switch. The trim rows and
+   the drift are unchanged within 0.05 ns at every corner, the sampling edge follows CLKD by 0.27 ns
+   at tt (0.26 ns before), and one references deck at tt takes 186 s in place of 253 s with its
+   stored levels within 0.015 mV. The shared slow inverter relies on the logic requesting the zero
+   switch of an input exactly when it requests no other switch of that input, which the logic
+   bench now checks. Two failures on the way: a slow inverter of 1.5 µm length on the slave node
+   loaded it, so the sampling edge came 0.81 ns after CLKD and the pairs overlapped by 0.12 ns at
+   90% of the swing, until a minimum-size inverter with long devices in the NAND took its place.
+   A reset device on the slave node alone did not clear a pair while CLKD was high, because the
+   master drove through the open slave, so the master's inverter became a NAND with RST_N.
+
 Whole macro
 -----------
 
@@ -228,12 +315,30 @@ Trim target on the wrong side of the instant
    offset from DLY_OUT to the switch.
 
 Simulation options
-   A study of the whole-circuit transient found that every setting that makes it several times
+   A study of the whole-circuit transient with the first delay line found that every setting that makes it several times
    faster (relative tolerance of 1e-3, a larger truncation-error factor) moves the CLKD edges by
    nanoseconds or stops CLKD altogether, which would sample the references at the wrong instants.
    The XSPICE bridges force ngspice's truncation-error factor to 1 for the whole circuit. The benches
    use trapezoidal integration at a relative tolerance of 1e-4, about 15% faster than gear at the
    same tolerance, with CLKD within 35 ps and the stored levels within 25 µV of the gear run.
+
+Truncation-error factor under the cosimulated logic
+   ngspice lowers the truncation-error factor trtol from 7 to 1 in any deck with an XSPICE device,
+   so every whole-macro deck ran with a time-step control seven times tighter than the block
+   benches, the trim curves among them. Setting xtrtol to 7 cut the Newton iterations of a 3 µs
+   transition segment at tt by 31% (74,654 against 108,972), moved no CLKD or sampling edge of the
+   first 1.4 µs by more than 0.16 ns (most by under 0.05 ns), and left the figures where they were
+   (references at tt: largest level error 0.308 mV against 0.35 mV, g_r/g_s 1.0164 against 1.016;
+   transition at tt: 0.10 LSB in both). One references deck then stopped with 'timestep too small'
+   4.6 ns into a delay-line ramp of the search frame, where the step had grown across the slow
+   ramp. With a largest step of 0.5 ns in place of 2 ns it ran through in the same time (219 s
+   against 217 s for 1.86 µs), and the whole-macro decks now use 0.5 ns. A relative tolerance of
+   1e-3 was tried on the same 3 µs segment and stopped with 'timestep too small' at the bias input
+   2.06 µs in, so the tolerance stays at 1e-4. The testbench now also drives its static pins
+   (reset, test and trim) from sources behind 2 kOhm instead of seven kit buffers. A Newton
+   iteration of the whole macro costs about 3.9 ms of one core, and a simulated microsecond takes
+   about 29,000 iterations over the first 1.4 µs (reset and the search frame) and 22,000 in steady
+   conversion, so about 115 s and 85 s, against the 40 s aimed at.
 
 Operating point of the whole macro
    At tt the operating point of the whole macro converged only through ngspice's transient
@@ -317,7 +422,25 @@ Timestep too small with the two-tail comparator
    transition 0.1 LSB from ideal at tt (schematic, network extracted, trim code 20), at 790 to 800 s
    of one core for each 6 µs segment. The whole-macro configuration now integrates with gear.
 
+Level request flipping without a return to zero
+   The transistor drivers delay every level switch of a follower input by one slow inverter on that
+   input's zero request, so break-before-make holds only while the logic returns to the zero
+   request between any two levels. A slip that stores the L2 decision one slot late leaves every
+   code right, but lets the L2 request flip from +L2 to -L2 at the falling edge of slot 10 with no
+   zero request between, which would short the two stored levels. The logic bench now checks at
+   every change that each input's requests are one-hot and that the zero request lasts at least half
+   a slot between two levels (8,758 request changes checked, no failure), and the slip is a planted
+   fault that it catches.
+
 Recorded attempts at limits
 ---------------------------
 
-No row has needed a recorded attempt yet.
+delay_drift (at most ±1.5 ns from the code trimmed at 1.2 V and 27 C)
+   1. Supply-following source and compensating NMOS in the second delay line: 0.72, 2.29 and
+      1.74 ns at code 16 on tt, ss (1.08 V, -40 C) and ff (1.32 V, 85 C), drift bench, schematic.
+   2. Length of the compensating device XMV, 220 µm in the design, tried at 300 µm and 160 µm on
+      copies with the transistor drivers (drift bench, schematic). At 300 µm the drift reads 0.88,
+      2.26 and 2.35 ns, at 160 µm -1.24, 2.13 and 1.21 ns, against 0.66, 2.26 and 1.68 ns at
+      220 µm. The +2.3 ns at ss, 1.08 V and -40 C hardly moves with XMV, which points at the
+      restoring stages rather than the bias, and a supply-by-temperature term of 0.5 to 0.8 ns
+      remains at every corner. The design keeps 220 µm.

@@ -155,8 +155,11 @@ was changed.
        the gates' auto-zero bias low enough for the upper tail's headroom at 1.08 V and -40 C. The
        input devices keep their area.
      - The offset bench searches after the offset code at zero, ±L1 and ±L3 (after_mv, after_l1_mv,
-       after_l1n_mv, after_l3_mv, after_l3n_mv), 30 seeds at tt. Its 30-seed run has not been made
-       on the present circuits yet.
+       after_l1n_mv, after_l3_mv, after_l3n_mv), 30 seeds at tt. Its 30-seed run on the schematic
+       (`signoff sim signoff/phase_adc.toml offset --corner tt`, the circuits and ranges of commit
+       bf5daef) gave sigmas of 0.136 mV at zero, 0.129 and 0.165 mV at +L1 and -L1, 0.132 and
+       0.148 mV at +L3 and -L3, against the 0.3 mV aimed at. Their means (0.16, -0.11, 0.43, 0.06
+       and 0.26 mV) lean with the level by about 0.2% of it, the gain ratio's share.
    * - DR13
      - A C_AZ shrunk with the comparator freezes 0.6 mV rms of kT/C on the gates, and a one-step sign
        loop with 0.3 mV steps against 0.72 mV of decision noise wanders by 0.4 mV rms.
@@ -164,24 +167,33 @@ was changed.
      - C_AZ stays 2.3 pF. An up/down counter of ±4 ahead of OFS.
      - The logic bench checks the search and the counter against its reference model, with an offset
        drawn at every reset and a decision noise below one step, and requires the search to end
-       within two steps of balance. The .noise run of the zero-input decision and the worked wander
-       are not recorded yet.
+       within two steps of balance. The comparator_noise bench of the comparator's own configuration
+       runs .noise on the zero-input decision and works the wander of the ±4 counter from it with a
+       Markov model (schematic, at the gates): 0.274, 0.223 and 0.318 mV rms of decision noise and
+       0.081, 0.063 and 0.096 mV rms of wander at tt, ss_cold and ff_hot, about 0.10, 0.08 and
+       0.12 mV at the follower inputs against the 0.1 mV aimed at (a stretch row, ofs_wander).
    * - DR14
      - 63 steps spanning ±8 mV need steps of at least 0.254 mV, and a step set by the supply moves
        ±10% with it, so the span or the step limit fails at one end of the supply range.
      - Costs margin
      - OFS[6:0], steps of 0.1 to 0.2 mV at the follower inputs at every corner and supply, span at
        least ±6 mV, monotonic, segmented top bits.
-     - The comparator_offset bench prints the step and the span of OFS at every corner; at 1.08 and
-       1.32 V they come from `signoff sim signoff/comparator.toml comparator_offset --at`. Not yet
-       recorded.
+     - The ofs bench of the comparator's own configuration finds the thresholds of ten codes at
+       every corner and at 1.08, 1.2 and 1.32 V, with rows for monotonicity, the smallest and largest
+       step and the span. On the schematic, at the gates, the code is monotonic and its largest step
+       at most 0.161 mV everywhere, but its smallest step is 0.071 to 0.101 mV and its span at
+       ss_cold 5.6 to 5.8 mV each way, because the step follows kT/q and bits 1 and 2 sit 4 to 5%
+       off their weights (listed). Under mismatch each cell's weight carries about 0.13 mV sigma from
+       the cell devices' threshold mismatch, so the 30-seed comparator_offset run saw steps of -0.72
+       to +0.93 mV at the segment carries (listed). A planted fault reverses the OFS bus.
    * - DR15
      - VCM was allowed ±50 mV while the inputs sit at 0.9 V, so the gates sit up to 31 mV higher in
        conversion than in auto-zero, and about 0.5 mV sigma follows that no loop sees.
      - Costs margin
      - VCM within ±10 mV of the I/Q common mode, a 0.3 mV line in the L1 budget.
      - The offset bench repeats the search with VCM at 0.89 and 0.91 V (after_vcm_low_mv,
-       after_vcm_high_mv). Not yet run on the present circuits.
+       after_vcm_high_mv). In the same 30-seed run they read 0.154 and 0.165 mV sigma (means 0.16
+       mV), against 0.136 mV with VCM at 0.9 V.
    * - DR16
      - 40 s per simulated microsecond and 15 minutes a run put CI at 45 minutes, with no stated means
        of reaching the 30 minutes aimed at.

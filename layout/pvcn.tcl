@@ -1,18 +1,6 @@
 # phase-to-voltage network: six 200 fF pairs in one row, switches below, rails below the switches
 
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via {type lower upper x y} {
-    set half 0.15
-    set metal 0.25
-    if {$type eq "via5"} {set half 0.31; set metal 0.9}
-    rect $lower [expr {$x - $half - 0.1}] [expr {$y - $half - 0.1}] [expr {$x + $half + 0.1}] [expr {$y + $half + 0.1}]
-    rect $upper [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # A generated one-finger device with its lower gate contact only lands with the lower left corner of its
 # bounding box (well or diffusion at the side, gate contact poly at the bottom) at the box. The numbers
@@ -142,21 +130,24 @@ via via3 metal3 metal4 [expr {$width + 1.9}] 46.4
 rect metal4 [expr {$width + 1.6}] 46.4 [expr {$width + 2.2}] 47.6
 via via4 metal4 metal5 [expr {$width + 1.9}] 47.6
 
-# switches of a column: sampling switch, its injection dummy, the switches to RP and to RN
+# switches of a column: sampling switch, its injection dummy and the two selectors
+# The rail strap of the inner selector runs between the dummy's gate and its own gate, that of the
+# outer one between the two selector gates. A p column puts its RP selector inside and an n column
+# its RN selector, so that every selector gate rail lies beside RP and RN equally often.
 set nodes {c1p c2p c3p c3n c2n c1n}
 for {set i 1} {$i <= 6} {incr i} {
     set node [lindex $nodes [expr {$i - 1}]]
     set k [string index $node 1]
     set xc [expr {$pitch * $i + $pitch / 2}]
     if {[string index $node 2] eq "p"} {
-        lassign [list REFP R${k}P_B R${k}N_B] reference to_rp to_rn
+        lassign [list REFP RP R${k}P_B RN R${k}N_B] reference inner inner_gate outer outer_gate
     } else {
-        lassign [list REFN R${k}N_B R${k}P_B] reference to_rp to_rn
+        lassign [list REFN RN R${k}P_B RP R${k}N_B] reference inner inner_gate outer outer_gate
     }
     place_switch pmos [expr {$xc - 5.25}] $row_y 1.3 0.26 $node F${k}_B $reference
     place_switch pmos [expr {$xc - 1.75}] $row_y 0.65 0.26 $node f$k $node
-    place_switch pmos [expr {$xc + 1.75}] $row_y 1.0 0.5 RP $to_rp $node
-    place_switch pmos [expr {$xc + 5.25}] $row_y 1.0 0.5 RN $to_rn $node
+    place_switch pmos [expr {$xc + 1.75}] $row_y 1.0 0.5 $inner $inner_gate $node
+    place_switch pmos [expr {$xc + 5.25}] $row_y 1.0 0.5 $outer $outer_gate $node
 }
 
 # dummy columns: the zero switches
@@ -209,13 +200,4 @@ for {set i -1} {$i <= $columns} {incr i} {
     via via2 metal2 metal3 $x $low_vssa
 }
 
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc count: $errors"
-foreach {reason boxes} [drc listall why] {puts "drc: [llength $boxes] x $reason, first at [lindex $boxes 0]"}
-set out [lindex $argv end]
-file mkdir [file dirname $out]
-gds write $out
-quit -noprompt
+write_checked

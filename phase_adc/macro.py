@@ -1,6 +1,7 @@
 """Whole-macro decks for the command benches: the cells from signoff, core, the logic and the testbench."""
 
 import os
+import threading
 from pathlib import Path
 
 from phase_adc import ngspice
@@ -13,6 +14,11 @@ PERIOD = 1e-6
 SLOT = 62.5e-9
 LEAD = 25e-9
 
+# Largest time step of a whole-macro transient. At 2 ns one references deck stopped with 'timestep too
+# small' 4.6 ns into a delay-line ramp, where the step had grown across the slow ramp; at 0.5 ns it ran
+# through in the same time, and CLKD moved by less than 50 ps from a run under a tighter step control.
+MAX_STEP = 0.5e-9
+
 
 def edge(frame, slot, falling=False):
     """Time of a CLK16 edge at the CLK16 pin."""
@@ -24,13 +30,17 @@ def hold(frame):
 
 
 def logic_link(folder):
-    """ngspice lowers the case of a sim_args path, so the compiled logic is linked into the run folder."""
+    """ngspice lowers the case of a sim_args path, so the compiled logic is linked into the run folder.
+    Segments build their decks side by side in one folder, so the link is made under a name of the
+    caller's own and renamed into place, which replaces an existing link in one step."""
     if not LOGIC.is_file():
         raise ngspice.SimulationError(f"{LOGIC} is missing; build it with 'make logic'")
     link = Path(folder) / "sar_cosim.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(LOGIC)
+    if not (link.is_symlink() and Path(os.readlink(link)) == LOGIC):
+        temporary = link.with_name(f".sar_cosim.{os.getpid()}.{threading.get_ident()}")
+        temporary.unlink(missing_ok=True)
+        temporary.symlink_to(LOGIC)
+        os.replace(temporary, link)
     return "./sar_cosim.vvp"
 
 

@@ -19,10 +19,10 @@ XMTIN hin TRK_B IN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=
 XMTQP hqp TRK_B QP VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
 XMTQN hqn TRK_B QN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
 XITRK trk TRK_B VDDA VSSA sg13g2_inv_1 ; smallest kit inverter for the dummies
-XMJIP hip trk hip VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
-XMJIN hin trk hin VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
-XMJQP hqp trk hqp VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
-XMJQN hqn trk hqn VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u ; injection dummy as in the network
+XMJIP hip trk hip VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJIN hin trk hin VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJQP hqp trk hqp VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJQN hqn trk hqn VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
 XCHIP hip VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHIN hin VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHQP hqp VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
@@ -58,8 +58,8 @@ XMDN1 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMDN2 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
 XMDN3 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
 XMDN4 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XWSP sp VSSA cparasitic c=41.6f ; as RP, the drawn network's 40.6 fF and the 1 fF line below
-XWSN sn VSSA cparasitic c=41.6f ; as RN, the drawn network's 40.6 fF and the 1 fF line below
+XWSP sp VSSA cparasitic c=43f ; as RP to a differential step: the drawn 40.6 fF, its 1.4 fF to RN once more, the 1 fF line below
+XWSN sn VSSA cparasitic c=43f ; as RN to a differential step
 XWRP RP VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 XWRN RN VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 

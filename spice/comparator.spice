@@ -19,16 +19,12 @@ XMAP tailp vbp VDDA VDDA sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.
 XMKN mn swg VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clock switch, 10 mV at 10 uA
 XMSN tailn vbp mn VDDA sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 10 uA, below 0.15 V of headroom at ss_cold
 XMAN tailn vbp VDDA VDDA sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 90 nA keep-alive
-XWTP tailp VSSA cparasitic c=3f ; 25 um, matched
-XWTN tailn VSSA cparasitic c=3f ; 25 um, matched
 
 * input pairs
 XM1 xa GSP tailp VDDA sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u ; 48 um2, 0.32 mV vth sigma
 XM3 xb GRP tailp VDDA sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u ; 48 um2, 0.32 mV vth sigma
 XM2 xb GSN tailn VDDA sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u ; 48 um2, 0.32 mV vth sigma
 XM4 xa GRN tailn VDDA sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u ; 48 um2, 0.32 mV vth sigma
-XWXA xa VSSA cparasitic c=3f ; 25 um, matched
-XWXB xb VSSA cparasitic c=3f ; 25 um, matched
 
 * regenerative latch
 * Small, since its offset stays at every level and the offset code takes it out, and fast with the limited tails.
@@ -36,8 +32,6 @@ XMLPA outa outb xa VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMLPB outb outa xb VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLNA outa outb VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLNB outb outa VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWOA outa VSSA cparasitic c=2f ; 15 um, matched
-XWOB outb VSSA cparasitic c=2f ; 15 um, matched
 
 * reset
 XMRXA xa clkb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off during the decision, minimum

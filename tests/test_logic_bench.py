@@ -38,6 +38,7 @@ def test_logic_bench_passes(tmp_path):
     assert code == 0, output
     assert figures["failures"] == 0, output
     assert figures["checked"] >= 1000
+    assert figures["request_changes"] >= 7920, output
 
 
 def test_reset_test_passes(tmp_path):
@@ -71,6 +72,20 @@ LOGIC_SLIPS = {
                            "window_odd && m[2:1] == 2'b00, window_level && !m[2], window_odd && m[2:1] == 2'b01"),
     "track one slot long": ("trk   <= next_slot >= 4'd13 || next_slot <= 4'd3;",
                             "trk   <= next_slot >= 4'd13 || next_slot <= 4'd4;"),
+    "zero request decoded from si alone": ("assign svcm    = ~(sq | si);", "assign svcm    = ~si;"),
+    "levels held through the I window": (
+        "assign rpos    = {window_odd, window_level, window_odd} & take_pos;\n"
+        "  assign rneg    = {window_odd, window_level, window_odd} & take_neg;",
+        "assign rpos    = {3{window_i}} & take_pos;\n  assign rneg    = {3{window_i}} & take_neg;"),
+}
+
+# slips that only the request rule sees, with a message each must print
+REQUEST_SLIPS = {
+    "L2 decision stored a slot late": (("        4'd9:  m[2] <= ~cmp;", "        4'd10: m[2] <= ~cmp;"),
+                                       ["rpos[2] went to rneg[2] with no zero request between",
+                                        "rneg[2] went to rpos[2] with no zero request between"]),
+    "Q request released 20 ns late": (("assign sq      = window_q & take_q;", "assign #20 sq  = window_q & take_q;"),
+                                      ["sq went to si after 11.250 ns of svcm"]),
 }
 
 RESET_SLIPS = {
@@ -88,6 +103,16 @@ def test_logic_bench_catches_a_slip(tmp_path, slip):
     code, figures, output = run_bench("benches.logic", tmp_path / "run", rtl)
     assert code == 0, output
     assert figures["failures"] > 0
+
+
+@pytest.mark.parametrize("slip, messages", REQUEST_SLIPS.values(), ids=list(REQUEST_SLIPS))
+def test_logic_bench_catches_a_request_overlap(tmp_path, slip, messages):
+    rtl = planted(tmp_path, *slip)
+    code, figures, output = run_bench("benches.logic", tmp_path / "run", rtl)
+    assert code == 0, output
+    assert figures["failures"] > 0
+    for message in messages:
+        assert message in output
 
 
 @pytest.mark.parametrize("slip", RESET_SLIPS, ids=list(RESET_SLIPS))
@@ -117,6 +142,14 @@ def test_rtl_that_does_not_compile_fails(tmp_path):
 def test_verdict_is_read():
     assert verdict(f"failures = 0\nchecked = 1075\n{FINISH}\n", ("failures", "checked")) == \
         {"failures": 0, "checked": 1075}
+    assert verdict(f"failures = 2\nchecked = 1075\nrequest_changes = 8758\n{FINISH}\n",
+                   ("failures", "checked", "request_changes")) == \
+        {"failures": 2, "checked": 1075, "request_changes": 8758}
+
+
+def test_missing_request_count_is_refused():
+    with pytest.raises(BenchError):
+        verdict(f"failures = 0\nchecked = 1075\n{FINISH}\n", ("failures", "checked", "request_changes"))
 
 
 @pytest.mark.parametrize("output", [

@@ -21,6 +21,12 @@ module sar_tb;
   localparam real NOISE = 0.1e-3;
   localparam int MIDDLE = 64;
 
+  // follower input requests
+  localparam int SIGNAL = 0, REFERENCE = 1;
+  localparam real SETTLE = 0.001;
+  // a converting frame changes the request of each group four times, a search or reset frame fewer
+  localparam int REQUEST_CHANGES = 8 * FRAMES * 9 / 10;
+
   // expectation of a frame's VALID pulse
   localparam int LOW = 0, EITHER = 1, HIGH = 2;
 
@@ -79,6 +85,10 @@ module sar_tb;
   logic       last_decision;
   int         decision_slot;
   bit         decision_in_search;
+  int         request_changes = 0;
+  int         request_held[2] = '{-1, -1};  // the single request of each group, -1 while unknown
+  int         level_left[2] = '{0, 0};      // the last level request of each group
+  real        zero_rose[2] = '{0.0, 0.0};
 
   // time helpers
   function automatic real edge_time(int index);
@@ -355,9 +365,11 @@ module sar_tb;
       judge(n);
     end
     wait_until(edge_time(FRAMES * SLOTS));
+    if (request_changes < REQUEST_CHANGES) fail($sformatf("only %0d request changes seen", request_changes));
     if (failures > SHOWN) $display("only the first %0d failures are listed", SHOWN);
     $display("failures = %0d", failures);
     $display("checked = %0d", checked);
+    $display("request_changes = %0d", request_changes);
     $finish;
   endtask
 
@@ -421,15 +433,65 @@ module sar_tb;
           fail($sformatf("%s is %b in slot %0d, %s half", schedule_name(b), actual[b], s, half));
   endtask
 
+  // break-before-make rule
+  // The switch drivers close a level switch only after the zero request of its input has fallen. Each
+  // group must therefore be one-hot with the zero request as its idle state, and two different levels
+  // must have at least half a CLK16 period of zero request between them. A group is judged 1 ps after
+  // it changes, because the continuous assignments pass through two-hot states of zero length.
+  function automatic int single_request(logic [6:0] bits);
+    if (unknown(bits) || ones(bits) != 1) return -1;
+    for (int b = 0; b < 7; b++) if (bits[b]) return b;
+    return -1;
+  endfunction
+
+  function automatic string request_name(int group, int request);
+    if (group == SIGNAL) return request == 0 ? "svcm" : request == 1 ? "si" : "sq";
+    if (request == 0) return "rvcm";
+    return $sformatf("%s[%0d]", request <= 3 ? "rpos" : "rneg", (request - 1) % 3 + 1);
+  endfunction
+
+  task automatic check_requests(int group, logic [6:0] bits);
+    int    request, held;
+    string name;
+    request = single_request(bits);
+    held = request_held[group];
+    name = group == SIGNAL ? "signal" : "reference";
+    if (request < 0) begin
+      fail($sformatf("%s requests are %b, not exactly one", name, bits));
+      request_held[group] = -1;
+      return;
+    end
+    if (request == held) return;
+
+    if (held >= 0) request_changes++;
+    if (request == 0) zero_rose[group] = $realtime;
+    else if (held > 0)
+      fail($sformatf("%s went to %s with no zero request between", request_name(group, held),
+                     request_name(group, request)));
+    else if (held == 0 && level_left[group] > 0 && request != level_left[group] &&
+             $realtime - zero_rose[group] < PERIOD / 2.0 - 1e-3)
+      fail($sformatf("%s went to %s after %0.3f ns of %s", request_name(group, level_left[group]),
+                     request_name(group, request), $realtime - zero_rose[group], request_name(group, 0)));
+    if (request > 0) level_left[group] = request;
+    request_held[group] = request;
+  endtask
+
+  always @(svcm or si or sq) begin
+    #(SETTLE);
+    check_requests(SIGNAL, {sq, si, svcm});
+  end
+
+  always @(rvcm or rpos or rneg) begin
+    #(SETTLE);
+    check_requests(REFERENCE, {rneg, rpos, rvcm});
+  end
+
   task automatic check_half();
     int g;
     g = edge_index($realtime);
     if (unknown({trk, az, svcm, si, sq, rvcm, rpos, rneg, track, cmp_clk, gate, boost, ofs, dout, valid}))
       fail("unknown output");
     else begin
-      if (ones({svcm, si, sq}) > 1) fail("more than one of svcm, si, sq");
-      if (svcm && (si || sq)) fail("svcm together with si or sq");
-      if (ones({rvcm, rpos, rneg}) != 1) fail("not exactly one of rvcm, rpos, rneg");
       if (valid && !(g % SLOTS == 13 && g / SLOTS == accepted))
         fail($sformatf("VALID high in frame %0d, slot %0d", g / SLOTS, g % SLOTS));
       if (rst_n === 1'b1 && origin >= 0) check_schedule(clk === 1'b0);

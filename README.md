@@ -27,9 +27,9 @@ production trim procedure is Python.
 |---|---|---|
 | buffer | spice/buffer.spice | I/Q track-and-hold (200 fF), input mux with dummies, four matched NMOS followers, four 2.3 pF series capacitors C_AZ, auto-zero switches, IBIAS mirror, VAZ bias |
 | pvcn | spice/pvcn.spice, layout/pvcn.tcl | three differential 200 fF pairs with PMOS sampling switches and injection dummies, selector with sign swap and zero; drawn in Magic, every whole-macro bench simulates its extraction |
-| comparator | spice/comparator.spice | four-input StrongArm with PMOS input pairs on two matched current-source tails, 7-bit offset code OFS, set-reset latch |
+| comparator | spice/comparator.spice, layout/comparator.tcl | four-input StrongArm with PMOS input pairs on two matched current-source tails, 7-bit offset code OFS, set-reset latch; drawn in Magic, its own configuration simulates the extraction, the whole-macro benches still its schematic |
 | delay | spice/delay.spice | gate passing CLK16 edges 15 to 3, current-starved stages with supply- and temperature-compensated sources, binary groups of identical trim units |
-| drivers | spice/drivers.spice | kit standard cells: CLK16 input buffer, CLKD flip-flops for F1..F3, break-before-make switch drivers, DLY_OUT gate |
+| drivers | spice/drivers.spice | transistor-level CLKD flip-flops for F1..F3, break-before-make switch drivers and DLY_OUT gate, kit buffers for CLKB and the comparator clock |
 | core | spice/core.spice | instances of the five leaves and the wire loads between them |
 | phase_adc | spice/phase_adc.spice | core, a kit buffer taking the comparator's decision, and the SAR logic, which is cosimulated in Icarus through d_cosim |
 | SAR logic | rtl/sar_ctrl.sv | frame counter aligned by SYNC, slot table, SAR register, offset-code search and up/down counter, delay gate, follower boost, DOUT and VALID |
@@ -98,6 +98,27 @@ Figures of the present circuits, each from one bench at one corner:
 | the same with the new delay and the two-tail comparator | 120 s | 40 s | schematic, network extracted | M |
 | the same under gear integration | 132 s | 40 s | schematic, network extracted | N |
 | transition_22p5 under gear integration, trim code 20 | 0.1 LSB at tt | at most 0.4 LSB | schematic, network extracted | N |
+| Newton iterations of a 3 µs transition segment at tt, trtol 1 and 7 | 108,972 and 74,654 | | schematic, network extracted | P |
+| transition_22p5 with trtol 7, trim codes 20 and 16 | 0.1 LSB at tt and at ss_cold | at most 0.4 LSB | schematic, network extracted | Q |
+| network_error with the selector rails balanced | 0.356 mV at tt, 0.396 mV at ff_hot | at most 8 mV | extracted | R |
+| reference_error with the rails balanced, trim code 20 | 0.308 mV at tt | at most 8 mV | schematic, network extracted | S |
+| g_r/g_s in the references bench, rails balanced | 1.009 at tt (1.016 before) | 1 ± 0.002 | schematic, network extracted | S |
+| g_r/g_s in the settling bench with the rails' coupling | 1.0003 at tt | 1 ± 0.002 | schematic | T |
+| offset_after, sigma of 30 seeds, at zero, +L1, -L1, +L3, -L3 | 0.136, 0.129, 0.165, 0.132, 0.148 mV | 0.3 mV | schematic | U |
+| offset_before, sigma of 30 seeds | 3.18 mV | at most 6 mV | schematic | U |
+| function_corners with the transistor drivers, trim code 20 | 0 wrong codes of 16 at tt | 0 | schematic, network extracted | W |
+| analog_power, the same run | 25.68 µW at tt | at most 36 µW | schematic, network extracted | W |
+| cost of a simulated microsecond, the same run | 61 s (23,600 Newton iterations) at tt | 40 s | schematic, network extracted | W |
+| function_typical, bit errors of the 30-bit GFSK burst, trim code 20 | 0 at tt | 0 | schematic, network extracted | X |
+| wall time of `make` (the GFSK burst at tt), six segments of 7.1 µs | 11 min 10 s, 566 to 585 s of one core a segment | 10 min | schematic, network extracted | X |
+| comparator area, drawn | 20,065 µm² (106.4 by 188.7 µm) | | extracted | Y |
+| comparator_offset, sigma of the 22 of 30 seeds that resolve every decision | 0.116 mV at tt; 8 seeds leave decisions unresolved | at most 2 mV | extracted | Y |
+| decision time at 2 mV, offset code at mid scale | 19.0 ns (12.3 ns on the schematic) at tt | within the 29 ns read | extracted | Y |
+| OFS smallest and largest step at the gates, 1.08 to 1.32 V | 0.098 to 0.142 mV at tt, 0.071 to 0.142 at ss_cold, 0.082 to 0.161 at ff_hot | 0.1 to 0.2 mV | schematic | Z |
+| OFS span each way at the gates | 7.45 to 7.67 mV at tt, 5.58 to 5.83 at ss_cold, 9.01 to 9.17 at ff_hot | at least 6 mV | schematic | Z |
+| OFS smallest and largest step at the gates on the drawn comparator | -0.107 and 0.228 mV at tt, -0.243 and 0.320 mV at ff_hot (1.2 V); no figure at ss_cold | 0.1 to 0.2 mV, monotonic | extracted | AA |
+| wander of the offset loop at the gates | 0.081 mV at tt, 0.063 at ss_cold, 0.096 at ff_hot | 0.1 mV at the follower inputs | schematic | Z |
+| logic_bench with the switch-request rule: failures, conversions, request changes | 0, 1,075, 8,758 | 0 failures | RTL | V |
 
 Run G is `signoff run signoff/pvcn.toml`, which also passes DRC and LVS on the drawn network (SIGNOFF
 PASS), and H is `signoff sim signoff/pvcn.toml network --corner ff_hot --at vdd=1.08`. Run I is
@@ -107,6 +128,25 @@ conversions at tt (3 µs, 448 s and 240 s of one core), M the first segment of t
 tt (6 µs, 722 s). The second segment of M stopped with 'timestep too small' 3.28 µs in. Run N is
 the whole transition bench at tt with gear integration (two segments of 6 µs, 797 and 788 s), which
 the whole-macro configuration now uses.
+
+Run P is two copies of the first transition segment of run N, cut to 3 µs, one with ngspice's
+truncation-error factor left at the 1 that it forces in a deck with XSPICE devices and one with
+xtrtol=7, run side by side (488 s and 323 s of one core). Run Q is `signoff sim
+signoff/phase_adc.toml transition` at tt and at ss_cold with xtrtol=7 and a largest step of 0.5 ns
+(segments of 5.95 µs, 144,000 to 154,000 Newton iterations and 710 to 770 s each on a loaded
+machine), the first before the network's selector rails were balanced. Run R is `signoff run
+signoff/pvcn.toml` on the balanced drawing (SIGNOFF PASS), S is `signoff sim signoff/phase_adc.toml
+references --corner tt` and T is `signoff sim signoff/phase_adc.toml settling --corner tt`, both on
+it. Run U is `signoff sim signoff/phase_adc.toml offset --corner tt` with 30 seeds on commit bf5daef
+(26 minutes on 8 cores, 127 minutes of CPU). Run V is `signoff sim signoff/phase_adc.toml logic`
+with the request-rule monitors. Run W is `signoff sim signoff/phase_adc.toml sectors --corner tt` with
+the transistor drivers, the balanced network and xtrtol=7 (four segments of 5.1 µs, 309 to 318 s of
+one core each, side by side with other work). Run X is `signoff sim signoff/phase_adc.toml gfsk
+--corner tt`, the command of `make`, on the same circuits while about ten other simulations shared
+the eight cores (2,747 s of CPU in all). Run Y is `signoff run signoff/comparator.toml` on the drawn
+comparator (DRC, LVS and extraction pass) and a decision-time deck on its extraction, and Z is
+`signoff sim signoff/comparator.toml ofs comparator_noise --schematic` at the three corners, and AA
+the same on the extraction.
 
 Run O is `.ci/run` on a clean clone of commit c5400e5 beside ../shared, with an empty HOME. It
 ended with SIGNOFF FAIL for the macro and the comparator and SIGNOFF PASS for the network, after 65
@@ -133,7 +173,7 @@ schematic with the network extracted:
 | VDDD, VSSD | supply | SAR logic, same range |
 | IP, IN, QP, QN | input | I and Q, 0.9 V common mode, 0.5 Vpp differential full scale ±3% |
 | REFP, REFN | input | REFCLK, 1 MHz sinusoid, 0.5 Vpp differential, 0.9 V common mode |
-| VCM | input | 0.9 V ± 50 mV common-mode reference, charge only |
+| VCM | input | common-mode reference within ±10 mV of the I/Q common mode, charge only |
 | IBIAS | input | 1 µA bias current into the macro |
 | CLK16 | input | 16 MHz clock, rising edges lead REFCLK's sixteenth instants by 25 ns |
 | SYNC | input | frame sync, rises once a REFCLK period at REFCLK phase 0 |
@@ -184,10 +224,9 @@ A curve file has two columns, code and delay in ns. A missing code, a garbled li
 outside the curve is an error, and a falling step is reported.
 
 A part is trimmed once, at 1.2 V and 27 C, and keeps its code over the whole supply and temperature
-range. The references and transition benches do the same: they measure the curve and the lag on
-their corner's process at 1.2 V and 27 C, pick the code, and then run the macro at the corner's own
-supply and temperature with that code (they print trim_vdd, trim_temp and trim_code). The sectors
-and GFSK decks use code 14, which the procedure picks on all three process corners.
+range. Every whole-macro bench does the same: it measures the curve and the lag on its corner's
+process at 1.2 V and 27 C, picks the code, and then runs the macro at the corner's own supply and
+temperature with that code (it prints trim_vdd, trim_temp and trim_code).
 
 ## Tools
 
@@ -200,7 +239,7 @@ The project needs, on the machine:
 | Icarus Verilog | the SAR logic, compiled for d_cosim |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and standard cells |
 | Python 3 with numpy and pytest | benches, trim procedure and tests (requirements.txt) |
-| Magic | draws the network from layout/pvcn.tcl with the kit's device generators |
+| Magic | draws the network and the comparator from layout/pvcn.tcl and layout/comparator.tcl with the kit's device generators |
 | KLayout | the layout pictures (`make pictures`); signoff runs the kit's DRC deck with it |
 
 ## Use
@@ -209,10 +248,10 @@ The project needs, on the machine:
 |---|---|
 | `make` | installs what is missing, compiles the logic and runs the GFSK burst at typical, printing codes and bits |
 | `make test` | the Python tests, then `signoff run` whole on every configuration in signoff/, then the open items |
-| `make layout` | draws the network into build/layout/pvcn.gds |
+| `make layout` | draws the network and the comparator into build/layout/ |
 | `make crossings` | the blocks' shortest benches at the range crossings (signoff/crossings/crossings.toml), outside CI |
 | `make offset200` | the offset bench with 200 seeds at tt, outside CI |
-| `make pictures` | doc/layout_pvcn.png from the drawn network |
+| `make pictures` | doc/layout_pvcn.png and doc/layout_comparator.png from the drawn blocks |
 | `python3 -m benches.make_gfsk` | writes the GFSK bit pattern in tests/cases/ |
 
 Long records run as segments side by side (benches/segments.py). Each segment starts from reset
