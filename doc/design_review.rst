@@ -202,5 +202,10 @@ was changed.
        longest bench first.
      - The README's cost figures: 150 s per simulated microsecond at tt with the first-cut delay,
        80 s with the gated delay of fewer devices, 120 s once the two-tail comparator with its
-       offset code is in. The 40 s target is not met yet, and CI's wall time with the present
-       circuits is not measured yet.
+       offset code is in, 61 s with ngspice's truncation-error factor kept at 7 under the
+       cosimulated logic and transistor-level switch drivers, against the 40 s aimed at. In run AB
+       (`.ci/run` on a clean clone of commit 38ada80) every whole-macro bench at every corner had
+       finished 41 minutes in, the macro's configuration ended after 65 minutes (the last
+       of the 30 offset seeds), and the whole of CI took 81 minutes on 8 cores (602 minutes of
+       CPU), within the 120 minutes CI allows but over the 45 minutes asked for and the 30 aimed
+       at. Listed as whole_macro_cost.

@@ -36,11 +36,38 @@ production trim procedure is Python.
 
 ## Results
 
-The tables hold the figures of the first cut, all on the schematic. The circuits have changed since
-(version 2 of the plan: two-tail comparator with an offset code, boosted followers, gated and
-compensated delay, drawn network), and no whole sign-off run of the present circuits has been made
-yet, so these figures describe commit 8ed6e87 only. The present circuits' own figures so far are
-listed after the tables. Run E made every figure below
+The first table holds the figures of the present circuits from run AB, which is `.ci/run` on a clean
+clone of commit 38ada80 beside ../shared with an empty HOME, and so `signoff run` whole on every
+configuration. It ended with SIGNOFF OPEN for the macro and the comparator and SIGNOFF PASS for the
+network, exit 0, after 81 minutes on 8 cores (602 minutes of CPU): every whole-macro bench at every
+corner had finished 41 minutes in, the macro's configuration 65 minutes in, after the last of the 30
+offset seeds, and the comparator's own configuration took 18 minutes. The whole-macro figures come from the schematic with the network extracted; the
+comparator's own configuration simulates its extraction.
+
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| trim_below | at least 15 ns | 20.83 | 25.34 | 19.22 | schematic | AB |
+| trim_above | at least 15 ns | 19.93 | 22.71 | 18.66 | schematic | AB |
+| trim_step | at most 2.5 ns | 1.705 | 1.970 | 1.592 | schematic | AB |
+| trim_monotonic | at least 0 ns | 1.133 | 1.305 | 0.972 | schematic | AB |
+| trim code picked at 1.2 V and 27 C | | 20 | 16 | 24 | schematic | AB |
+| reference_error | at most 8 mV | 0.272 | 2.843 | 4.192 | schematic, network extracted | AB |
+| signed level errors L1, L2, L3 | | −0.27, −0.06, +0.11 mV | −1.48, −2.30, −2.84 mV | −2.18, −3.39, −4.19 mV | schematic, network extracted | AB |
+| g_r/g_s in the references bench | 1 ± 0.002 (DR5) | 1.0084 | 1.0203 | 0.9935 | schematic, network extracted | AB |
+| transition_22p5 | at most 0.4 LSB | 0.0 | 0.1 | 0.1 | schematic, network extracted | AB |
+| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | schematic, network extracted | AB |
+| function_typical, bit errors of the 30-bit GFSK burst | 0 | 0 | | | schematic, network extracted | AB |
+| analog_power | at most 36 µW | 25.68 | (18.48) | (44.35) | schematic, network extracted | AB |
+| offset_before, sigma of 30 seeds | at most 6 mV | 3.196 | | | schematic | AB |
+| offset_after, sigma of 30 seeds | at most 2 mV | 0.140 | | | schematic | AB |
+| logic_bench, logic_reset, both planted logic faults | 0 failures, 0 unknown, caught | pass | | | RTL | AB |
+
+The level errors at ss_cold and ff_hot carry the delay's drift from its 1.2 V, 27 C trim, which
+signoff/pending lists as delay_drift. The power at ff_hot, 1.32 V and 85 C is printed only; the row
+is judged at tt.
+
+The tables after it hold the figures of the first cut, all on the schematic, and describe commit
+8ed6e87 only. Run E made every figure of them
 except the logic rows (run B, which E repeated with the same figures): it is `.ci/run` on a clean
 clone of commit 8ed6e87, which runs `make test` and so `signoff run signoff/phase_adc.toml` whole.
 The full set at every corner is printed by `make test`, whose last line is the verdict.
@@ -258,6 +285,12 @@ Long records run as segments side by side (benches/segments.py). Each segment st
 with SYNC at once, spends its frame 0 on the offset search and converts in the frames after it: the
 sectors bench in four segments of four conversions, the GFSK burst in six of five codes (each
 repeating the last code of the one before), the transition bench in two of five.
+
+Simulation cost of the present circuits. With ngspice's truncation-error factor kept at 7 under
+the cosimulated logic (xtrtol), a largest step of 0.5 ns and the transistor-level drivers, a
+simulated microsecond at tt takes about 23,600 Newton iterations, 61 s of one core (run W), against
+150 s for the first cut; the 40 s aimed at is not reached. `make`, the GFSK burst at tt, took 11
+minutes with other work on the machine (run X), and run AB, the whole of CI, 81 minutes.
 
 Simulation cost of the first cut. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
 (a 300 ns profile at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are the operating
