@@ -432,6 +432,22 @@ Level request flipping without a return to zero
    a slot between two levels (8,758 request changes checked, no failure), and the slip is a planted
    fault that it catches.
 
+Runs outside CI
+---------------
+
+Range crossings, 23 December 2026
+   `make crossings` on commit 5045cff (`signoff run signoff/crossings/crossings.toml`) ended with
+   SIGNOFF PASS in 86 s of spec time. The network, drawn and extracted, stores its levels within
+   0.496 mV at ff, 85 C and 1.08 V, 0.317 mV at ff, 85 C, 1.32 V with worst-case passives and
+   0.423 mV at ss, -40 C, 1.08 V with best-case passives; a held level moves by -0.650, +0.052 and
+   +0.089 mV from slot 4 to slot 12 there. With the -0.50 mV that L1 already reads in slot 4 at ff,
+   85 C and 1.08 V, its whole stored error stays 1.15 mV against the budget's 1.0 mV, which remains
+   listed. The followers settle within 0.056%, 0.092% and 0.020% with g_r/g_s of 1.0008, 0.99969
+   and 1.0004 (settling bench, schematic). The trim rows hold: below 16.98, 24.17 and 20.54 ns,
+   above 17.28, 22.86 and 18.66 ns, largest step 1.444, 1.960 and 1.670 ns, smallest step 0.723,
+   1.237 and 1.112 ns (delay and drivers, schematic). The comparator's own benches were not run at
+   the crossings.
+
 Recorded attempts at limits
 ---------------------------
 
