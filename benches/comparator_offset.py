@@ -136,7 +136,7 @@ class Script(offset.Script):
                  "    let x_lo = gates_compare", "  end", "  let k = k + 1", "end",
                  f"echo \"bracket {name} $&lo_first $&hi_first $&lo $&hi $&x_lo $&x_hi\"")
 
-    def code_thresholds(self, wide_steps=None):
+    def search_code_thresholds(self, wide_steps=None):
         """Thresholds of the code, the end codes first and the others in a window about the line between them.
         With wide_steps, a threshold that ends at an edge of its window is searched again over the whole range,
         and the later bracket replaces the first."""
@@ -165,7 +165,7 @@ def sequence(vdd):
     script.code_search("zero")
     script.bisection("after", 0, AFTER_RANGE_MV / 1000, AFTER_STEPS)
 
-    script.code_thresholds()
+    script.search_code_thresholds()
     script.add("echo \"figure invalid $&invalid\"")
     return script
 

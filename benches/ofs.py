@@ -14,7 +14,7 @@ def sequence(vdd):
 
     # trapezoidal integration stopped one decision at ff_hot with a time step too small, so these runs use gear
     script.add("option method=gear")
-    script.code_thresholds(WIDE_STEPS)
+    script.search_code_thresholds(WIDE_STEPS)
     script.figure("invalid")
     return script
 
