@@ -7,7 +7,7 @@ DRAWN := pvcn comparator
 comma := ,
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all gfsk test logic layout crossings offset200 pictures install clean
+.PHONY: all gfsk test logic layout crossings offset200 offset-levels pictures install clean
 
 all: gfsk
 
@@ -46,6 +46,9 @@ crossings: install logic layout
 
 offset200: install logic
 	signoff sim $(CONFIG) offset --corner tt --samples 200
+
+offset-levels: install
+	signoff run signoff/mismatch/mismatch.toml
 
 # the layout pictures of the datasheet
 pictures: layout

@@ -279,15 +279,13 @@ class Script:
             self.add(f"alter r_force_{side} = {OPEN_OHMS:g}")
 
 
-def sequence(vdd):
-    """The whole per-sample sequence in one ngspice run."""
+def probes(vdd):
+    """Script that starts with the path gain and the followers' own mismatch, code at mid scale, Q at +-PROBE_MV."""
     script = Script(vdd)
     readout = ("gates_plus", "gates_minus", "inputs_plus", "inputs_minus", "followers_plus", "followers_minus",
                "gate_source_mismatch", "vaz")
     script.declare(*readout, "g_compare", "g_autozero", "i_compare", "i_autozero", "f_compare", "f_autozero",
                    "gs_autozero", "vaz_now", "transfer", "r_compare", "reference_transfer")
-
-    # gain and the followers' own mismatch, code at mid scale, Q at +-PROBE_MV
     script.level_path(False)
     script.code(MID_CODE)
     for sign, suffix in ((1, "plus"), (-1, "minus")):
@@ -309,6 +307,26 @@ def sequence(vdd):
         if sign > 0:
             script.add("let gate_source_mismatch = gs_autozero", "let vaz = vaz_now")
     script.add(f"let transfer = (inputs_plus - inputs_minus) / {2 * PROBE_MV / 1000}")
+    for name in readout:
+        script.figure(name)
+    return script
+
+
+def sequence(vdd):
+    """The rows' sequence in one ngspice run: the comparator's own offset at its gates with the code at mid
+    scale, then the search at zero and the residue after it."""
+    script = probes(vdd)
+    script.gate_bisection("gate", GATE_RANGE_MV / 1000, GATE_STEPS)
+    script.code_search("zero")
+    script.bisection("after", 0, AFTER_RANGE_MV / 1000, AFTER_STEPS)
+    script.figure("invalid")
+    return script
+
+
+def levels_sequence(vdd):
+    """The residue after the search at zero when the reference path carries a level, with one input device
+    shifted, and with VCM off the inputs' common mode, in one ngspice run."""
+    script = probes(vdd)
 
     # the reference path's own transfer from its source to RP - RN, Q at VCM
     script.level_path(True, LEVEL_PROBE_V)
@@ -318,11 +336,6 @@ def sequence(vdd):
                f"let reference_transfer = r_compare / {LEVEL_PROBE_V}")
     script.level_path(False)
     script.figure("reference_transfer")
-    for name in readout:
-        script.figure(name)
-
-    # the comparator's own offset at its gates, code at mid scale
-    script.gate_bisection("gate", GATE_RANGE_MV / 1000, GATE_STEPS)
 
     # search and residue at zero, then with one input device shifted and the code kept
     script.code_search("zero")
@@ -385,20 +398,28 @@ def needed(table, name):
     return table[name]
 
 
-def summary(figures, brackets):
-    """The bench's figures from the parsed log."""
-    if needed(figures, "invalid") != 0:
-        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
+def gains(figures):
+    """Path gain to the gates and follower gain, each per volt at the follower inputs."""
     input_step = needed(figures, "inputs_plus") - needed(figures, "inputs_minus")
     if abs(input_step) < 1e-4:
         raise ngspice.SimulationError(f"the probe moved the follower inputs by only {input_step:.3g} V")
     gain = (needed(figures, "gates_plus") - needed(figures, "gates_minus")) / input_step
     follower_gain = (needed(figures, "followers_plus") - needed(figures, "followers_minus")) / input_step
+    return input_step, gain, follower_gain
+
+
+def valid(figures):
+    if needed(figures, "invalid") != 0:
+        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
+
+
+def summary(figures, brackets):
+    """The offset rows' figures from the parsed log."""
+    valid(figures)
+    input_step, gain, follower_gain = gains(figures)
     gate_offset_mv = threshold_mv(needed(brackets, "gate"))
     follower_offset_mv = 1000 * needed(figures, "gate_source_mismatch") / follower_gain
-    after_mv = threshold_mv(needed(brackets, "after"))
-    delvto_referred_mv = threshold_mv(needed(brackets, "delvto")) - after_mv
-    result = {
+    return {
         "gain_g": gain,
         "follower_gain": follower_gain,
         "hold_transfer": input_step / (2 * PROBE_MV / 1000),
@@ -406,6 +427,18 @@ def summary(figures, brackets):
         "gate_offset_mv": gate_offset_mv,
         "follower_offset_mv": follower_offset_mv,
         "before_mv": gate_offset_mv / gain + follower_offset_mv,
+        "code": needed(figures, "zero_code"),
+        "after_mv": threshold_mv(needed(brackets, "after")),
+    }
+
+
+def levels_summary(figures, brackets):
+    """The residues at the levels, under a shifted device and off VCM, from the parsed log."""
+    valid(figures)
+    _, gain, _ = gains(figures)
+    after_mv = threshold_mv(needed(brackets, "after"))
+    delvto_referred_mv = threshold_mv(needed(brackets, "delvto")) - after_mv
+    result = {
         "code": needed(figures, "zero_code"),
         "after_mv": after_mv,
         "delvto_referred_mv": delvto_referred_mv,

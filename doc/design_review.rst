@@ -154,8 +154,11 @@ was changed.
      - Two matched current-source tails, one for the devices on SP and RP and one for SN and RN, with
        the gates' auto-zero bias low enough for the upper tail's headroom at 1.08 V and -40 C. The
        input devices keep their area.
-     - The offset bench searches after the offset code at zero, ±L1 and ±L3 (after_mv, after_l1_mv,
-       after_l1n_mv, after_l3_mv, after_l3n_mv), 30 seeds at tt. Its 30-seed run on the schematic
+     - The offset_levels bench (`make offset-levels`, signoff/mismatch/mismatch.toml, outside CI)
+       searches after the offset code at zero, ±L1 and ±L3 (after_mv, after_l1_mv, after_l1n_mv,
+       after_l3_mv, after_l3n_mv), 30 seeds at tt, with rows of 0.3 mV sigma. These searches were
+       part of the offset bench until they were moved out of CI for their cost (87 of its 94
+       transients). The 30-seed run on the schematic
        (`signoff sim signoff/phase_adc.toml offset --corner tt`, the circuits and ranges of commit
        bf5daef) gave sigmas of 0.136 mV at zero, 0.129 and 0.165 mV at +L1 and -L1, 0.132 and
        0.148 mV at +L3 and -L3, against the 0.3 mV aimed at. Their means (0.16, -0.11, 0.43, 0.06
@@ -191,7 +194,7 @@ was changed.
        conversion than in auto-zero, and about 0.5 mV sigma follows that no loop sees.
      - Costs margin
      - VCM within ±10 mV of the I/Q common mode, a 0.3 mV line in the L1 budget.
-     - The offset bench repeats the search with VCM at 0.89 and 0.91 V (after_vcm_low_mv,
+     - The offset_levels bench repeats the search with VCM at 0.89 and 0.91 V (after_vcm_low_mv,
        after_vcm_high_mv). In the same 30-seed run they read 0.154 and 0.165 mV sigma (means 0.16
        mV), against 0.136 mV with VCM at 0.9 V.
    * - DR16

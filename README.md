@@ -278,6 +278,7 @@ The project needs, on the machine:
 | `make layout` | draws the network and the comparator into build/layout/ |
 | `make crossings` | the blocks' shortest benches at the range crossings (signoff/crossings/crossings.toml), outside CI |
 | `make offset200` | the offset bench with 200 seeds at tt, outside CI |
+| `make offset-levels` | the offset loop's residue at the levels, off VCM and with one input device shifted, 30 seeds at tt (signoff/mismatch/mismatch.toml), outside CI |
 | `make pictures` | doc/layout_pvcn.png and doc/layout_comparator.png from the drawn blocks |
 | `python3 -m benches.make_gfsk` | writes the GFSK bit pattern in tests/cases/ |
 
