@@ -47,7 +47,7 @@ crossings: install logic layout
 offset200: install logic
 	signoff sim $(CONFIG) offset --corner tt --samples 200
 
-offset-levels: install
+offset-levels: install layout
 	signoff run signoff/mismatch/mismatch.toml
 
 # the layout pictures of the datasheet

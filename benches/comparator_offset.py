@@ -158,14 +158,12 @@ class Script(offset.Script):
 
 
 def sequence(vdd):
+    """The logic's search, then the residue through the whole sequence."""
     script = Script(vdd)
-    script.declare("end_low", "end_high")
-
-    # the logic's search, then the residue through the whole sequence
+    # trapezoidal integration stopped one sample with a time step too small at nbd, so these runs use gear
+    script.add("option method=gear")
     script.code_search("zero")
     script.bisection("after", 0, AFTER_RANGE_MV / 1000, AFTER_STEPS)
-
-    script.search_code_thresholds()
     script.add("echo \"figure invalid $&invalid\"")
     return script
 
@@ -227,16 +225,14 @@ def code_thresholds_mv(figures, brackets):
 
 
 def summary(figures, brackets):
-    thresholds = code_thresholds_mv(figures, brackets)
+    if figures.get("invalid") is None:
+        raise ngspice.SimulationError("invalid is missing from the log")
+    if figures["invalid"] != 0:
+        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
     try:
-        result = {"code": figures["zero_code"], "after_mv": threshold_mv(brackets["after"])}
+        return {"code": figures["zero_code"], "after_mv": threshold_mv(brackets["after"])}
     except KeyError as missing:
         raise ngspice.SimulationError(f"{missing.args[0]} is missing from the log") from None
-    try:
-        result.update(code_figures(thresholds))
-    except ValueError as error:
-        raise ngspice.SimulationError(str(error)) from None
-    return result
 
 
 def main():

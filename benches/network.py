@@ -39,6 +39,12 @@ def droop(found):
     return max(changes, key=abs)
 
 
+def held_errors(found, amplitude=lag.AMPLITUDE):
+    """Signed error in mV of each pair's level as it is held in slot 12, where the last one is used."""
+    return {k: (found[f"held{k}p"] - found[f"held{k}n"] - amplitude * math.cos(k * math.pi / 8)) * 1e3
+            for k in lag.PAIRS}
+
+
 def main():
     folder = ngspice.work_folder()
     lag_ns = lag.measure_lag(folder)["lag_ns"]
@@ -52,7 +58,10 @@ def main():
     # the same levels held with the selector idle until slot 12, where the last one is used
     log = ngspice.run(lag.deck(lag.SOURCE_OHMS, shift=lag_ns * 1e-9, hold=True), "network_hold", folder)
     names = [f"{kind}{k}{side}" for kind in ("stored", "held") for k in lag.PAIRS for side in "pn"]
-    print(f"droop_mv = {droop(ngspice.measures(log, names)):.3f}")
+    held = ngspice.measures(log, names)
+    print(f"droop_mv = {droop(held):.3f}")
+    for k, error in held_errors(held).items():
+        print(f"held_error_l{k}_mv = {error:.3f}")
 
 
 if __name__ == "__main__":

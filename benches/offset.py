@@ -100,7 +100,7 @@ def logic_inputs(level_path):
 def reference_path():
     """RP and RN as the network presents them: the VCM selector, a level held on a 200 fF pair that tracks its
     source until edge 4, five more selector terminals and the rail."""
-    switch = "sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+    switch = "sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     lines = []
     for side in ("rp", "rn"):
         lines += [f"x_{side}_vcm {side} rvcm_b vcm vddd {switch}",
@@ -109,7 +109,7 @@ def reference_path():
                   f"x_{side}_rail {side} 0 cparasitic c=36f",
                   f"v_{side}_level {side}_source 0 dc {VCM}",
                   f"r_{side}_level {side}_source {side}_pin 5k",
-                  f"x_{side}_track hold_{side} trk_b {side}_pin vddd sg13_lv_pmos w=1.3u l=0.26u ng=1 "
+                  f"x_{side}_track hold_{side} trk_b {side}_pin vddd sg13_lv_pmos w=1.3u l=0.32u ng=1 "
                   "as=0.442p ad=0.442p ps=3.28u pd=3.28u",
                   f"x_{side}_pair hold_{side} 0 cap_cmim w=11.5u l=11.5u"]
     return "\n".join(lines)

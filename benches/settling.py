@@ -97,13 +97,14 @@ def controls():
     return "\n".join(lines)
 
 
-SWITCH = "sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-# wiring of a pair node and of each reference line, as extracted from the drawn network
+# The network's devices carry the kit's post-layout flag, as its extraction writes them, and its wiring is
+# plain capacitance, which no cap corner scales.
+SWITCH = "sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u pre_layout=0"
 PAIR_WIRE = "7f"
 RAIL_WIRE = "39.2f"
 RAIL_COUPLING = "1.4f"
-SAMPLING_SWITCH = "sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u"
-INJECTION_DUMMY = "sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u"
+SAMPLING_SWITCH = "sg13_lv_pmos w=1.3u l=0.32u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u pre_layout=0"
+INJECTION_DUMMY = "sg13_lv_pmos w=0.65u l=0.32u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u pre_layout=0"
 
 # input stage of the comparator as the followers' load: clock inverter, tail, the four input devices, the
 # regenerative latch and its reset, sized as in the comparator
@@ -156,14 +157,14 @@ def network(level9, level11):
                 f"x_{pair}_sample {pair} sample_b {pair}_source vdda {SAMPLING_SWITCH}",
                 f"x_{pair}_dummy {pair} sample {pair} vdda {INJECTION_DUMMY}",
                 f"x_{pair}_cap {pair} 0 cap_cmim w=11.5u l=11.5u",
-                f"x_{pair}_wire {pair} 0 cparasitic c={PAIR_WIRE}",
+                f"c_{pair}_wire {pair} 0 {PAIR_WIRE}",
                 f"x_{pair}_select {side} r{slot}_b {pair} vdda {SWITCH}",
                 f"x_{pair}_crossed {other} vdda {pair} vdda {SWITCH}",
             ]
         for index in range(2):
             lines.append(f"x_{side}_off{index} {side} vdda vcm vdda {SWITCH}")
-        lines.append(f"x_{side}_rail {side} 0 cparasitic c={RAIL_WIRE}")
-    lines.append(f"x_rails rp rn cparasitic c={RAIL_COUPLING}")
+        lines.append(f"c_{side}_rail {side} 0 {RAIL_WIRE}")
+    lines.append(f"c_rails rp rn {RAIL_COUPLING}")
     return lines
 
 
@@ -268,6 +269,22 @@ def gain_ratio(found):
     return reference / signal
 
 
+def paired_gain_ratio(plus, minus):
+    """g_r/g_s from the two L1 cases, whose held I and level have opposite signs: each gain is the change of
+    its gate difference over the change of its input, so the offsets and kickback that the cases share drop
+    out, and the zero readings with them."""
+    gains = []
+    for name, gates in (("held_i", "signal_decision"), ("level", "reference_decision")):
+        if not (plus[name] >= SMALLEST_STEP and minus[name] <= -SMALLEST_STEP):
+            raise ValueError(f"{name} reads {plus[name] * 1e3:.2f} and {minus[name] * 1e3:.2f} mV, not of opposite signs")
+        gain = (plus[gates] - minus[gates]) / (plus[name] - minus[name])
+        if not 0.3 < gain < 1.2:
+            raise ValueError(f"path gain {gain:.4f} from {name} is not a follower path's")
+        gains.append(gain)
+    signal, reference = gains
+    return reference / signal
+
+
 def summarize(results):
     """Figures from the measures of each case: every follower's residue, the worst rising and falling
     ones, and the gain ratio of each L1 case with the one farthest from 1."""
@@ -297,6 +314,8 @@ def summarize(results):
         figures[f"signal_gain_{case}"] = signal
         figures[f"reference_gain_{case}"] = reference
     figures["gain_ratio"] = max(ratios.values(), key=lambda ratio: abs(ratio - 1))
+    if all(case in results for case in GAIN_CASES):
+        figures["gain_ratio_paired"] = paired_gain_ratio(*(results[case] for case in GAIN_CASES))
     return figures
 
 

@@ -36,6 +36,15 @@ Leakage of the held levels at the fast, hot, low-supply crossing
    switches on the same drawing. L1 already reads -0.50 mV in slot 4 there, so it ends 1.15 mV low
    by slot 12, against the budget's 1.0 mV. This case stays listed.
 
+   The sampling switches and their dummies are now 0.32 µm long and every selector, in the network
+   and in the buffer's mux with its copies, 1 µm long. On the drawn network at ff, 85 C and 1.08 V
+   pair 1 then moves by -0.487 mV from slot 4 to slot 12 and L1 reads -0.447 mV in slot 4, so it
+   is held 0.93 mV low where it is last used (`signoff sim signoff/pvcn.toml network --corner
+   ff_hot --at vdd=1.08` on a copy with these sizes). Longer sampling switches alone (0.32 µm)
+   left 1.05 mV, and the longer selectors alone 1.03 mV. The network bench now prints each level as
+   held in slot 12 (held_error_l1_mv and the others), and the crossings configuration holds L1
+   within 1.0 mV there as a row.
+
 Injection of the longer sampling switches
    The longer switch carries more channel charge, and its injection made the per-pair lags differ
    (2.86 to 3.45 ns). Each capacitor now has a dummy of half the switch's width with both channel
@@ -74,6 +83,15 @@ Selector gates coupled unequally into RP and RN
    before the slot 4 decision instead of after it moves that figure by 0.4%, because the decision's
    kickback lands on both paths with opposite signs, so a single-run reading cannot resolve the
    remaining 0.5%. The settling bench, with the rails' coupling and the drawn dummies, reads 1.0003.
+
+Planted layout slip
+   A metal4 strap from the top plate of pair 3P laid along the F3_B track (99 µm of it, right above
+   the sampling gate rail) passes DRC and LVS, because it adds no device and no net, and moves the
+   stored L3 by 9.2 mV at tt, 11.2 mV at ff_hot and 7.4 mV at ss_cold (network bench on a copy
+   with the strap). The whole row's width (110 µm) moved pair 3 so far that the lag bench read a
+   lag of 15.7 ns at ff_hot and stopped, which signoff counts as a crash and no catch, so the
+   planted case stops short of the last column. It is tests/faults/pvcn_plate_over_sampling_rail.patch,
+   caught by network_error.
 
 Device generator and the smallest n-channel device
    The kit's generator draws a 0.3 µm wide n-channel device with a first-metal area and contact
@@ -179,7 +197,8 @@ Drawn comparator slower than its schematic
    weights differ from the schematic's by up to 0.5%. On the extraction the offset code is not
    monotonic (smallest step -0.107 mV at tt and -0.24 mV at ff_hot, largest 0.23 and 0.33 mV),
    and at ss_cold and at tt with 1.08 V the ofs bench gives no figure because decisions stay
-   unresolved; whether the rounded sizes or the wiring unbalance the cells is not separated yet.
+   unresolved; whether the rounded sizes or the wiring unbalance the cells was not separated. Both
+   causes went with the compact drawing and the new offset cells below.
 
 Offset code step and span
    The ofs bench (comparator alone, schematic, thresholds referred to the gates) finds a monotonic
@@ -190,7 +209,8 @@ Offset code step and span
    and 2 to 4.5% below their weights at every corner, where the cell comments promised 2%. Referred
    to the follower inputs through G (0.77 to 0.81) the ss_cold span passes and the ff_hot largest
    step (0.21 mV) fails. A step that does not follow kT/q, and binary cells built from whole units,
-   would mend both. Not mended yet.
+   would mend both. The offset cells were replaced since (see Offset cells as steered current
+   sources), and the new cells miss the step rows at ss_cold and ff_hot for another cause.
 
 Offset code under mismatch
    The 30-seed comparator_offset run found steps of -0.72 mV (at code 31 to 32) and +0.93 mV (95 to
@@ -199,12 +219,56 @@ Offset code under mismatch
    swaps eight devices, so its weight carries about 0.13 mV sigma whatever its size, and a carry
    that swaps six cells about 0.31 mV. The step uses about 4% of each cell device's current, so a
    small long device whose whole current is steered between xa and xb would cut that error about
-   twentyfold, where enlarging the present devices would take sixty times their area. Not mended
-   yet.
+   twentyfold, where enlarging the present devices would take sixty times their area. Mended by
+   the steered current sources below.
 
 Comparator benches under trapezoidal integration
    One ofs run at ff_hot and 1.2 V stopped with 'timestep too small' at the bias node under
    trapezoidal integration, so the ofs and comparator_noise benches run under gear.
+
+Offset cells as steered current sources
+   The 128 devices of the offset cells, whose conducting devices each carried about 0.13 mV sigma of
+   weight and hung 64 drains on xa and xb, are replaced by eight cells of two long PMOS sources
+   (6 µm, 0.16 to 4.8 µm wide) from a bias of their own, one drain on xa and one on xb, with the
+   switch at the source of the one that is on. The comparator has 98 devices in place of 192.
+   Failures on the way: a cell current steered by switches at the drains left the cell node
+   following xa, and its charge outweighed the step with the sign reversed (±13 mV); cells as long
+   devices on the tails with their gates on the inputs pulled xa down with their channel charge as
+   the tail rose, again reversing the sign; a 0.3 µm NMOS as the cells' reference spread the step
+   1.8 times from ss_cold to ff_hot, until it was drawn like the tail's reference but longer (1.39
+   times); widths scaled with the weight gave the narrow sources up to 15% more current a micron, so
+   the carry from 31 to 32 went negative, until the widths were trimmed at tt. That trim holds only
+   at tt, because the kit's width offset moves with the corner: weight 1 reads 0.69 of its share at
+   ss_cold and 1.78 at ff_hot, so the code misses its step rows there and is not monotonic at
+   ff_hot (ofs bench on the extraction: smallest step 0.101 to 0.118, 0.072 to 0.075 and -0.196 to
+   -0.213 mV at tt, ss_cold and ff_hot over 1.08 to 1.32 V, largest 0.140 to 0.148, 0.225 to 0.235
+   and 0.273 to 0.286 mV, spans 8.2 to 8.7, 6.5 to 7.1 and 10.0 to 10.5 mV each way). Bits made of
+   whole repeated fingers of one width, or weighted by length at a common width, would keep their
+   weights. In a 30-seed comparator_offset run on the extraction every step lay between 0.033 and
+   0.190 mV (against -0.72 to +0.93 mV before). The sources run all the time, about 0.5 µA, and the
+   comparator takes 3.36 µW at tt on the extraction (2.39 µW on the schematic) against the 3 µW
+   aimed at.
+
+Compact drawn comparator
+   The offset cells now flank the common-centroid input quad, the xa halves on the left and the xb
+   halves mirrored on the right, each source beside its switch, and the tail-cut gates sit beside
+   the latch rows. The extraction puts 36.0 and 36.1 fF on xa and xb, 25.2 and 25.6 fF on the
+   tails and 11.5 and 11.8 fF on outa and outb (73, 72, 73, 70 and 14 fF before), and the latch
+   devices are 0.25 µm long in place of 0.5 µm. A decision at 2 mV takes 11.5, 12.1 and 11.0 ns at
+   tt, ss_cold and ff_hot on the extraction (8.1, 8.6 and 7.9 ns on the schematic), and no decision
+   of the 30-seed run was left unresolved at the read. The whole-macro configuration now simulates
+   the comparator extracted. Failures on the way: the tail-cut gates in the bias rows carried 55 to
+   61 fF with 32 fF between them; a clock spine beside the OFS0 spine coupled 24 fF; cell rows about
+   50 µm from a well tap failed the kit's latch-up rule, so a tap follows every second cell. At mid
+   code the drawn block has about +2.3 mV of systematic offset at its gates in the ofs bench's
+   single decision (-0.07 mV on the schematic), whose source is not found yet; the offset code
+   takes it out (the offset bench, buffer and extracted comparator, reads a gate offset of +2.6 mV
+   and codes of 87 to 91 on two seeds). One sample of the comparator_offset bench stopped with
+   'timestep too small' at nbd under trapezoidal integration and ran through under gear, which that
+   bench now uses too. In the next 30-seed run (`signoff run signoff/comparator.toml`, extraction)
+   seed 21 stopped the same way under gear, and the other 29 gave 0.048 mV sigma with zero codes
+   of 62 to 108, so a seed whose own offset adds to the systematic one comes within 19 codes of the
+   top of the range at tt.
 
 Delay and drivers
 -----------------
@@ -278,6 +342,26 @@ Drift of the second delay line
    process, so one compensation that does not follow the process cannot cancel both. This is the
    first recorded attempt at the drift line (the first cut's -3.9 and +3.7 ns came before any
    compensation).
+
+Detectors and bias of the third delay line
+   Probes on every stage of the drift bench's stimulus split the drift at ss, 1.08 V and -40 C into
+   -1.62 ns from the ramps and +3.66 ns from the detectors and squaring inverters, whose delay
+   grows steeply as 1.08 V nears Vtn + |Vtp| in the cold. At ff, 1.32 V and 85 C the ramps add
+   3.15 ns and the restoring stages take off 1.42 ns, and XMV followed the supply about 1.6 times
+   more strongly cold than hot. The detectors are now 1 µm n-channel and 1.5 µm p-channel devices
+   (0.6 µm before), which halves their share of the delay in the cold. The source bias takes a third
+   of the reference (three devices in series), XMV is 200 µm long, and a long PMOS sink XMH (0.15 µm
+   by 85 µm, gate at ground) adds most at a high supply on ff. The trim units are 4.2 fF (1.61 µm
+   square), so the steps stay as they were with the higher current, and pb carries 3.5 pF, which
+   brings an isolated edge back within 0.09 ns of a burst edge. Failures on the way: detectors of
+   0.3 and 1.2 µm read 2.69, 1.75 and 3.90 ns; dropping the squaring inverters of stages 1 to 4 left
+   the next stage's n-channel switch on while the slow detector output fell (4.32 ns at ff); wider
+   detectors alone lengthened the delay by about 20%. The drift bench now reads 0.696, 1.34 and
+   1.43 ns at tt, ss and ff (schematic), with every trim row met (below 20.71, 23.95 and 18.75 ns,
+   above 19.16, 21.67 and 17.37 ns, largest step 1.555, 1.812 and 1.431 ns, smallest 1.17, 1.364
+   and 1.032 ns) and code 31 at ss_cold 54.1 ns. Static power at tt is 1.12 µW against 0.87 µW,
+   since the bias branches carry 0.46 µA in place of 0.35 µA. The drift has only 0.07 ns of margin
+   at ff. The device count stays 81.
 
 Simulation cost of the delay and drivers
    Delay and drivers alone at tt, five edges a frame: the first cut passing all 16 edges cost
@@ -372,6 +456,29 @@ Reference path not settled at the decision
    shows at tt. This is not mended yet. A larger follower current would cost about 5 µW for each
    extra microampere a follower, and a smaller kickback shunt brings back the offset that it cured.
 
+Gain ratio read from one run
+   The references bench read g_r/g_s as each path's gate change from the end of auto-zero over its
+   input, in one run at 22.5 degrees. A reference offset of 0.1 mV at the decision then read as
+   0.5% of gain. The bench now runs 22.5 and 202.5 degrees side by side, where the held I and L1
+   both change sign and the offsets do not, and takes each gain from the differences. On the
+   committed buffer that reading gave 1.0035, 1.0159 and 0.9896 at tt, ss_cold and ff_hot. Waveforms
+   of both runs put all of the error in the charge sharing at the follower inputs (1.0168 at
+   ss_cold, 1.0038 at tt), with the followers and the C_AZ coupling within 0.1%.
+
+Wire copies scaled by the cap corner
+   The buffer's copies of the network's wiring (the pair-node wire on each hold node, the rail on
+   sp and sn) were cparasitic estimates, which the kit scales by the corner's wire capacitance
+   (1.1 at ss_cold, 0.9 at ff_hot), while the extraction writes the network's wiring as fixed
+   capacitors that no corner scales. That moved g_r/g_s by about +1.2% at ss_cold and -1.4% at
+   ff_hot. The copies are now divided by the kit's corner factor, so they stay equal to the
+   extraction at every corner. The extracted devices also carry the kit's post-layout flag, which
+   shortens their gate overlap, so sp and sn carry 1.4 fF less than the drawn RP and RN (set from
+   the references bench with the 1 µm selectors). g_r/g_s then reads 0.99983 at tt and 1.0007 at
+   ff_hot (references bench, schematic with the network extracted, before the comparator's
+   extraction was added), and the settling bench's paired reading, with its copy of the network
+   corrected the same way, agrees within 0.1%. In silicon both wires follow the corner together, so
+   the ratio does not depend on it.
+
 Sectors deck ran its transient twice
    A .meas line in a deck whose control section also runs the transient makes batch ngspice run the
    transient once more after the section ends. The logic's cosimulation cannot be started twice, so
@@ -398,6 +505,17 @@ GFSK burst stopped at a slow decision
    slower) is the general remedy. The whole sign-off run of commit 8ed6e87 (run E in the section
    Results of the overview, "fosco-phase: 4-bit phase-domain ADC macro for IHP SG13G2") then ran
    every whole-macro bench with the buffer, the GFSK burst again with no bit error.
+
+Offset benches in CI
+   The clean-clone CI run of 38ada80 spent about 127 minutes of CPU in the offset bench and about
+   110 in comparator_offset, 40% of its 602, on two small circuits. The offset bench ran 94
+   transients a seed, of which only the two probes, the gate search, the code search and the
+   residue search (24) give the locked offset rows. The searches at the levels, off VCM and with a
+   shifted device now form the offset_levels bench of signoff/mismatch/mismatch.toml, run by `make
+   offset-levels`, and one seed of the offset bench takes 54 s of one core in place of about 4
+   minutes. comparator_offset likewise keeps its code search and residue (17 transients of 125),
+   and the thresholds of the code's cells under mismatch come from the ofs bench run with 30 seeds
+   in the same configuration, with a row for a monotonic code in every sample.
 
 SAR logic
 ---------
@@ -448,6 +566,14 @@ Range crossings, 23 December 2026
    1.237 and 1.112 ns (delay and drivers, schematic). The comparator's own benches were not run at
    the crossings.
 
+200-seed offset run, 23 December 2026
+   `make offset200` on commit 56057c8 (`signoff sim signoff/phase_adc.toml offset --corner tt
+   --samples 200`, buffer and the comparator as of 38ada80, schematic) took 107 minutes on two
+   cores. Seed 38 stopped with 'timestep too small' under gear integration, so signoff printed no
+   sigma. The other 199 seeds, read from their logs, give offset_before 3.275 mV sigma (mean 0.000,
+   extremes -9.62 and +10.15 mV) against the 6 mV row and offset_after 0.164 mV sigma (mean
+   0.182 mV, extremes -0.114 and 0.705 mV) against 2 mV. The stopped seed is not explained yet.
+
 Recorded attempts at limits
 ---------------------------
 
@@ -460,3 +586,11 @@ delay_drift (at most ±1.5 ns from the code trimmed at 1.2 V and 27 C)
       220 µm. The +2.3 ns at ss, 1.08 V and -40 C hardly moves with XMV, which points at the
       restoring stages rather than the bias, and a supply-by-temperature term of 0.5 to 0.8 ns
       remains at every corner. The design keeps 220 µm.
+   3. Detectors of 1 µm and 1.5 µm, a third of the reference, XMV at 200 µm, the PMOS sink XMH and
+      4.2 fF units (Detectors and bias of the third delay line): 0.696, 1.34 and 1.43 ns, which
+      meets the limit at every corner (drift bench, schematic). Variants on the way (own deck that
+      reproduces the bench within 0.01 ns): detectors 0.3/1.2 µm 2.69, 1.75, 3.90 ns; squaring
+      inverters removed in stages 1 to 4 2.01, 1.93, 4.32 ns; detectors 1.2/1.2 µm 1.02, 1.47,
+      2.19 ns; detectors 1.0/1.5 µm 1.70, 1.08, 2.94 ns; the same with three reference devices, XMH
+      of 40 µm and 4.2 fF units 0.91, 1.61, 1.04 ns; with XMV 200 µm and XMH 85 µm 0.711, 1.343,
+      1.418 ns; with pb at 3.5 pF (kept) 0.696, 1.34, 1.43 ns.

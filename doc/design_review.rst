@@ -42,24 +42,26 @@ specification was changed.
      - Blocks offset_after
      - Refer the comparator through G = g_f C_AZ / (C_AZ + C_g) with C_AZ at least 4 C_g, at most
        1.0 mV at the gates. Auto-zero spans slots 13 to 4.
-     - The offset bench over 30 seeds, its run with 1 mV of delvto on one comparator input (prints
-       delvto_times_g, which must be 1), and its gain_g figure.
+     - The offset bench over 30 seeds and its gain_g figure, and the offset_levels bench outside CI,
+       whose run with 1 mV of delvto on one comparator input prints delvto_times_g, which must be 1.
    * - DR4
      - offset_before had 3% margin while a 30-sample sigma scatters by 13%, so a fixed seed could read
        over 6 mV with a probability of about 0.37.
      - Blocks offset_before by chance
      - Followers at most 3 mV per pair, 4.4 mV before cancellation in total.
-     - The offset bench's before_mv over 30 seeds. The 200-seed run outside CI is not made yet.
+     - The offset bench's before_mv over 30 seeds, and `make offset200` outside CI: on commit 56057c8
+       199 of 200 seeds gave 3.275 mV sigma before cancellation (0.164 mV after) on the schematic;
+       seed 38 stopped with 'timestep too small' (design notes).
    * - DR5
      - The reference follower inputs carried seven switch terminals and the signal inputs three, so the
        two path gains differed by 0.6 to 3.7%.
      - Costs margin, blocks model_ramp with large switches
      - The same switch set on all four follower inputs (dummies on the signal side), matched wiring,
        capacitance difference under 0.6 fF, gain ratio within 0.2%.
-     - The references bench prints gain_ratio (g_r/g_s) at each corner, read at the last decision
-       at 22.5 degrees, where the held I meets L1. It reads 0.964 to 0.975, because the reference path
-       has not settled when the comparator fires, and this is listed as open. The repeat on the
-       extracted network waits for the network's layout.
+     - The references bench prints gain_ratio (g_r/g_s) at each corner from two runs at the last
+       decision, at 22.5 and 202.5 degrees, where the held I meets L1 straight and crossed, and rows
+       of phase_adc.toml hold it within 1 ± 0.002 at every corner, with the network and the
+       comparator extracted. The settling bench prints the same paired reading for the buffer alone.
    * - DR6
      - One starved stage carrying all the trim load needed 48 ns at code 31 while CLK16 stays high for
        31.25 ns, so CLKD stopped for codes 20 to 31.
@@ -182,13 +184,14 @@ was changed.
      - OFS[6:0], steps of 0.1 to 0.2 mV at the follower inputs at every corner and supply, span at
        least ±6 mV, monotonic, segmented top bits.
      - The ofs bench of the comparator's own configuration finds the thresholds of ten codes at
-       every corner and at 1.08, 1.2 and 1.32 V, with rows for monotonicity, the smallest and largest
-       step and the span. On the schematic, at the gates, the code is monotonic and its largest step
-       at most 0.161 mV everywhere, but its smallest step is 0.071 to 0.101 mV and its span at
-       ss_cold 5.6 to 5.8 mV each way, because the step follows kT/q and bits 1 and 2 sit 4 to 5%
-       off their weights (listed). Under mismatch each cell's weight carries about 0.13 mV sigma from
-       the cell devices' threshold mismatch, so the 30-seed comparator_offset run saw steps of -0.72
-       to +0.93 mV at the segment carries (listed). A planted fault reverses the OFS bus.
+       every corner and at 1.08, 1.2 and 1.32 V on the extraction, with rows for monotonicity, the
+       smallest and largest step and the span. The span passes everywhere (6.5 to 10.5 mV each way
+       at the gates) and every row holds at tt, but each bit's long source was trimmed to its weight
+       at tt and the kit's width offset moves with the corner, so the smallest step is 0.072 mV at
+       ss_cold and -0.21 mV at ff_hot and the largest 0.235 and 0.286 mV there (listed). Under
+       mismatch a 30-seed comparator_offset run on the extraction saw steps of 0.033 to 0.190 mV;
+       the ofs bench with 30 seeds in signoff/mismatch/mismatch.toml (outside CI) has a row for a
+       monotonic code in every sample. A planted fault reverses the OFS bus.
    * - DR15
      - VCM was allowed ±50 mV while the inputs sit at 0.9 V, so the gates sit up to 31 mV higher in
        conversion than in auto-zero, and about 0.5 mV sigma follows that no loop sees.

@@ -28,48 +28,42 @@ close $deck
 
 # placement
 # A name placed as NAME/2 is one half of a device of even ng, and ~ mirrors a device about its own centre. The
-# offset code cells of tail p fill the left of a row and those of tail n repeat them mirrored on the right.
-# The cells' tail switches stand at the outer ends of a row, beyond the reach of the xa and xb tracks.
-proc code_groups {bits tail} {
-    set switches {}
-    set devices {}
+# offset cells' xa halves fill the left of the quad's rows, and their xb halves repeat them mirrored on the right,
+# each current source beside its own switch.
+# A well tap after every second cell keeps each p diffusion within 20 um of a tap. The tail cut's gates stand at
+# the ends of the latch rows, since deca and decb drawn down to the bias rows carried 55 fF each.
+proc cells {bits} {
+    set items {}
     foreach bit $bits {
-        foreach group {L H} {
-            lappend switches XMK$bit$tail$group
-            lappend devices XMC$bit$tail${group}A XMC$bit$tail${group}B
-        }
+        if {[llength $items] == 4} {lappend items tap}
+        lappend items XMK${bit}A XMU${bit}A
     }
-    return [concat $switches $devices]
+    return $items
 }
 
 proc mirror {items} {
     set mirrored {}
     foreach item [lreverse $items] {
-        lappend mirrored ~[string map {PL NL PH NH} $item]
+        lappend mirrored [expr {$item eq "tap" ? "tap" : "~[regsub {A$} $item B]"}]
     }
     return $mirrored
 }
 
-proc code_row {outer centre} {
+proc cell_row {outer centre} {
     return [concat tap $outer tap $centre tap [mirror $outer] tap]
-}
-
-set pulldowns {}
-foreach bit {1 0 3 2 5 4 7 6} {
-    lappend pulldowns XMZ${bit}PL XMZ${bit}PH
 }
 
 # the quad's second row is its first turned about the centre, so the two halves of each input device share
 # one centroid, and the devices of each tail sit side by side in every row
 set rows [list \
-    pmos [code_row [code_groups {1 0} P] {XM1/2 XM3/2 XM2/2 XM4/2}] \
-    pmos [code_row [code_groups {3 2} P] {~XM4/2 ~XM2/2 ~XM3/2 ~XM1/2}] \
-    pmos [code_row [code_groups {5 4} P] {XMAP XMSP XMKP ~XMKN ~XMSN ~XMAN}] \
-    pmos [code_row [code_groups {7 6} P] {XMS2 XMS1 XMDAP XMLPA ~XMLPB ~XMDBP ~XMR1 ~XMR2}] \
-    nmos [code_row $pulldowns {XMS4 XMS3 XMDAN XMROA XMRXA XMLNA ~XMLNB ~XMRXB ~XMROB ~XMDBN ~XMR3 ~XMR4}] \
-    pmos {tap XMCKP XMBP XMEP1 XMEP2 XMEP3 XMI0P XMI1P XMI2P tap
+    nmos {tap XMEN1 XMEN2 XMEN3 tap XMS4 XMS3 XMDAN XMROA XMRXA XMLNA ~XMLNB ~XMRXB ~XMROB ~XMDBN ~XMR3 ~XMR4 tap} \
+    pmos {tap XMEP1 XMEP2 tap XMS2 XMS1 XMDAP XMLPA ~XMLPB ~XMDBP ~XMR1 ~XMR2 tap XMEP3 tap} \
+    pmos [cell_row [cells {5 6 0 1}] {XM1/2 XM3/2 XM2/2 XM4/2}] \
+    pmos [cell_row [cells {7 2 3 4}] {~XM4/2 ~XM2/2 ~XM3/2 ~XM1/2}] \
+    pmos {tap XMAP XMSP XMKP ~XMKN ~XMSN ~XMAN tap} \
+    pmos {tap XMCKP XMBP XMDU XMI0P XMI1P XMI2P tap
           XMI3P XMI4P XMI6P XMO1P XMO2P XMIS1P XMA1P XMA2P XMIS3P tap} \
-    nmos {tap XMCKN XMBN XMEN1 XMEN2 XMEN3 XMI0N XMI1N XMI2N tap
+    nmos {tap XMCKN XMBN XMBU XMI0N XMI1N XMI2N tap
           XMI3N XMI4N XMI6N XMO1N XMO2N XMIS1N XMA1N XMA2N XMIS3N tap}]
 
 # geometry
@@ -123,12 +117,14 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 
 # Every channel carries the gate, input and latch nets next to its row, each with an empty track beside it,
-# then a VSSA track that shields them from the clock and code nets beyond it.
+# then a VSSA track that shields them from the clock and code nets beyond it. The clock nets keep an empty
+# track on either side as well.
 # The members of each pair take turns to lie nearer the row from one row to the next, so that their straps
 # are equally long over the block.
 set quiet {xa xb outa outb tailp tailn GSP GSN GRP GRN mp mn vbp NBD}
+set loud {CLKC clkb swg}
 proc channel_order {nets r} {
-    global quiet
+    global quiet loud
     set order $quiet
     if {$r % 2} {
         set order [string map {xa xb xb xa outa outb outb outa tailp tailn tailn tailp GSP GSN GSN GSP GRP GRN GRN GRP
@@ -140,7 +136,11 @@ proc channel_order {nets r} {
     }
     set rest {}
     foreach net $nets {
-        if {$net ni $quiet && $net ne "VSSA"} {lappend rest $net}
+        if {$net in $loud} {
+            lappend rest - $net -
+        } elseif {$net ni $quiet && $net ne "VSSA"} {
+            lappend rest $net
+        }
     }
     return [concat $first VSSA $rest]
 }
@@ -307,15 +307,28 @@ foreach net $block {
 foreach slot [list [expr {$first}] [expr {[lindex [lsort -integer [array names taken]] 0] - 1}]] {
     set taken($slot) 1
 }
-foreach net [lsort [array names channels]] {
+# The clock nets are placed first and keep an empty slot on either side, since a clock spine beside a code
+# spine coupled 24 fF into it over the block's height.
+set others [lsort [array names channels]]
+foreach net $loud {
+    set others [lsearch -all -inline -not -exact $others $net]
+}
+foreach net [concat $loud $others] {
+    if {![info exists channels($net)]} continue
     if {($channels($net) == 1 && $net ni $ports) || [info exists spine_x($net)] || $net in {VDDA vbp}} continue
     set sum 0.0
     foreach middle $middles($net) {set sum [expr {$sum + $middle}]}
     set want [expr {round($sum / [llength $middles($net)] / $pitch)}]
-    for {set step 0} {[info exists taken($want)]} {incr step} {
+    set clear [expr {$net in $loud ? 1 : 0}]
+    for {set step 0} {[info exists taken($want)] || ($clear && ([info exists taken([expr {$want - 1}])]
+            || [info exists taken([expr {$want + 1}])]))} {incr step} {
         set want [expr {$want + ($step % 2 ? $step : -$step)}]
     }
     set taken($want) 1
+    if {$clear} {
+        set taken([expr {$want - 1}]) 1
+        set taken([expr {$want + 1}]) 1
+    }
     set spine_x($net) [expr {$want * $pitch}]
 }
 set x [grid [expr {$right + 1.0}]]

@@ -144,15 +144,15 @@ for {set i 1} {$i <= 6} {incr i} {
     } else {
         lassign [list REFN RN R${k}P_B RP R${k}N_B] reference inner inner_gate outer outer_gate
     }
-    place_switch pmos [expr {$xc - 5.25}] $row_y 1.3 0.26 $node F${k}_B $reference
-    place_switch pmos [expr {$xc - 1.75}] $row_y 0.65 0.26 $node f$k $node
-    place_switch pmos [expr {$xc + 1.75}] $row_y 1.0 0.5 $inner $inner_gate $node
-    place_switch pmos [expr {$xc + 5.25}] $row_y 1.0 0.5 $outer $outer_gate $node
+    place_switch pmos [expr {$xc - 5.25}] $row_y 1.3 0.32 $node F${k}_B $reference
+    place_switch pmos [expr {$xc - 1.75}] $row_y 0.65 0.32 $node f$k $node
+    place_switch pmos [expr {$xc + 1.75}] $row_y 1.0 1.0 $inner $inner_gate $node
+    place_switch pmos [expr {$xc + 5.25}] $row_y 1.0 1.0 $outer $outer_gate $node
 }
 
 # dummy columns: the zero switches
 foreach {i zero_rail} {0 RP 7 RN} {
-    place_switch pmos [expr {$pitch * $i + $pitch / 2}] $row_y 1.0 0.5 $zero_rail RVCM_B VCM
+    place_switch pmos [expr {$pitch * $i + $pitch / 2}] $row_y 1.0 1.0 $zero_rail RVCM_B VCM
 }
 
 foreach x $inverter_x k {1 2 3} {

@@ -14,23 +14,26 @@ XCAZD vaz VSSA cap_cmim w=20u l=20u ; 0.6 pF decoupling
 XWAZ vaz VSSA cparasitic c=5f ; 50 um line to the four switches
 
 * track and hold
-XMTIP hip TRK_B IP VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
-XMTIN hin TRK_B IN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
-XMTQP hqp TRK_B QP VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
-XMTQN hqn TRK_B QN VDDA sg13_lv_pmos w=1.3u l=0.26u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTIP hip TRK_B IP VDDA sg13_lv_pmos w=1.3u l=0.32u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTIN hin TRK_B IN VDDA sg13_lv_pmos w=1.3u l=0.32u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTQP hqp TRK_B QP VDDA sg13_lv_pmos w=1.3u l=0.32u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
+XMTQN hqn TRK_B QN VDDA sg13_lv_pmos w=1.3u l=0.32u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; as the network's sampling switch
 XITRK trk TRK_B VDDA VSSA sg13g2_inv_1 ; smallest kit inverter for the dummies
-XMJIP hip trk hip VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
-XMJIN hin trk hin VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
-XMJQP hqp trk hqp VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
-XMJQN hqn trk hqn VDDA sg13_lv_pmos w=0.65u l=0.26u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJIP hip trk hip VDDA sg13_lv_pmos w=0.65u l=0.32u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJIN hin trk hin VDDA sg13_lv_pmos w=0.65u l=0.32u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJQP hqp trk hqp VDDA sg13_lv_pmos w=0.65u l=0.32u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
+XMJQN hqn trk hqn VDDA sg13_lv_pmos w=0.65u l=0.32u ng=1 as=1.0828p ad=0.221p ps=10.56u pd=1.98u ; injection dummy with the junctions it has in the drawn network
 XCHIP hip VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHIN hin VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHQP hqp VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
 XCHQN hqn VSSA cap_cmim w=11.5u l=11.5u ; 200 fF, equal to the network's pair caps
-XWHIP hip VSSA cparasitic c=7f ; as a pair node of the drawn network
-XWHIN hin VSSA cparasitic c=7f ; as a pair node of the drawn network
-XWHQP hqp VSSA cparasitic c=7f ; as a pair node of the drawn network
-XWHQN hqn VSSA cparasitic c=7f ; as a pair node of the drawn network
+* The network is simulated as extracted, and an extracted wire is a fixed capacitance that no corner scales,
+* so the copies of its wiring here are divided by the kit's corner factor for wire capacitance. Scaled with the
+* corner, they moved g_r/g_s by about +1.2% at ss_cold and -1.4% at ff_hot.
+XWHIP hip VSSA cparasitic c={7f/cap_cpara} ; as a pair node of the drawn network
+XWHIN hin VSSA cparasitic c={7f/cap_cpara} ; as a pair node of the drawn network
+XWHQP hqp VSSA cparasitic c={7f/cap_cpara} ; as a pair node of the drawn network
+XWHQN hqn VSSA cparasitic c={7f/cap_cpara} ; as a pair node of the drawn network
 
 * hold dummies
 * A network pair node carries two selectors and 2 fF of wire, a hold node one mux switch and 1 fF, which made
@@ -41,25 +44,33 @@ XMDHQP hqp VDDA hqp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XMDHQN hqn VDDA hqn VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1 um selector terminal
 
 * input mux onto the signal followers
-XMSVP sp SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSIP sp SI_B hip VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSQP sp SQ_B hqp VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSVN sn SVCM_B VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSIN sn SI_B hin VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
-XMSQN sn SQ_B hqn VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSVP sp SVCM_B VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSIP sp SI_B hip VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSQP sp SQ_B hqp VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSVN sn SVCM_B VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSIN sn SI_B hin VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
+XMSQN sn SQ_B hqn VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; selector size shared with the network
 
 * dummies
 * Four off switches on sp and sn give them the seven switch terminals that the network's selector puts on RP and RN.
-XMDP1 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP2 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP3 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDP4 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN1 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN2 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN3 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XMDN4 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
-XWSP sp VSSA cparasitic c=43f ; as RP to a differential step: the drawn 40.6 fF, its 1.4 fF to RN once more, the 1 fF line below
-XWSN sn VSSA cparasitic c=43f ; as RN to a differential step
+XMDP1 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP2 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP3 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDP4 sp VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN1 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN2 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN3 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+XMDN4 sn VDDA VCM VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies a selector switch
+* sp and sn carry what RP and RN carry for a differential step: the drawn rail's 40.6 fF, its 1.4 fF to the
+* other rail once more and the 1 fF line, less 1.4 fF. The extracted network's devices carry the kit's
+* post-layout flag, which shortens their gate overlap, so each selector terminal loads its node less than a
+* schematic switch here (0.13 fF off and 0.7 fF conducting for a 0.5 um selector). With the pair node lighter as
+* well, the full 43 fF made g_r/g_s read 0.35% high with those selectors and 0.47% with 1 um ones, and the 1.4 fF
+* is set from the references bench. The 40.6 fF is fixed over the corners like the hold wires above.
+XWSP sp VSSA cparasitic c={40.6f/cap_cpara} ; as RP to a differential step, without the line
+XWSN sn VSSA cparasitic c={40.6f/cap_cpara} ; as RN to a differential step, without the line
+XWLP sp VSSA cparasitic c=1f ; 10 um, as on RP
+XWLN sn VSSA cparasitic c=1f ; 10 um, as on RN
 XWRP RP VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 XWRN RN VSSA cparasitic c=1f ; 10 um, equal on all four follower inputs
 

@@ -90,3 +90,18 @@ def test_droop_is_the_largest_change_with_its_sign(changes, worst):
 def test_droop_without_held_levels_fails():
     with pytest.raises(KeyError):
         network.droop(ideal())
+
+
+def test_held_error_of_each_pair_with_its_sign():
+    found = {}
+    for k, error_mv in zip(lag.PAIRS, (-0.9, 0.3, 0.0)):
+        level = 0.25 * math.cos(k * math.pi / 8)
+        found[f"held{k}p"] = 0.9 + level / 2 + error_mv * 1e-3
+        found[f"held{k}n"] = 0.9 - level / 2
+    errors = network.held_errors(found)
+    assert errors[1] == pytest.approx(-0.9, abs=1e-6)
+    assert errors[2] == pytest.approx(0.3, abs=1e-6)
+    assert errors[3] == pytest.approx(0.0, abs=1e-6)
+    del found["held2n"]
+    with pytest.raises(KeyError):
+        network.held_errors(found)

@@ -88,3 +88,15 @@ def test_levels_figures():
     del brackets["after_l3n"]
     with pytest.raises(SimulationError, match="after_l3n is missing"):
         levels_summary(*parse(log_of(figures, brackets)))
+
+
+def test_comparator_offset_figures():
+    from benches import comparator_offset
+    log = log_of({"zero_code": 83, "invalid": 0}, {"after": bracket(-0.07)})
+    assert comparator_offset.summary(*parse(log)) == {"code": 83, "after_mv": pytest.approx(-0.07, abs=1e-9)}
+    with pytest.raises(SimulationError, match="between logic levels"):
+        comparator_offset.summary(*parse(log_of({"zero_code": 83, "invalid": 1}, {"after": bracket(-0.07)})))
+    with pytest.raises(SimulationError, match="after is missing"):
+        comparator_offset.summary(*parse(log_of({"zero_code": 83, "invalid": 0}, {})))
+    with pytest.raises(SimulationError, match="invalid is missing"):
+        comparator_offset.summary(*parse(log_of({"zero_code": 83}, {"after": bracket(-0.07)})))

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from benches.settling import (BOOST_WINDOWS, FOLLOWERS, MOMENTS, SLOT, controls, edge, gain_ratio, path_gains,
-                              residue_pct, summarize)
+from benches.settling import (BOOST_WINDOWS, FOLLOWERS, MOMENTS, SLOT, controls, edge, gain_ratio,
+                              paired_gain_ratio, path_gains, residue_pct, summarize)
 
 
 def node(autozero, decision, final):
@@ -97,10 +97,40 @@ def test_inverted_path_fails():
         gain_ratio(gains(0.7, -0.7))
 
 
-def case(signal=0.7, reference=0.7, residues=None):
+def test_paired_ratio_drops_what_the_cases_share():
+    plus, minus = gains(0.7, 0.707), gains(0.7, 0.707, held=-0.19)
+    assert gain_ratio(plus) == pytest.approx(1.01, rel=1e-9)
+    # a kick of 1 mV on the reference gates in both cases moves each case's own ratio, not the paired one
+    for found in (plus, minus):
+        found["reference_decision"] += 0.001
+    assert gain_ratio(plus) == pytest.approx(1.01 + 0.001 / 0.2 / 0.7, rel=1e-9)
+    assert paired_gain_ratio(plus, minus) == pytest.approx(1.01, rel=1e-9)
+    assert paired_gain_ratio(gains(0.707, 0.7), gains(0.707, 0.7, held=-0.2)) == pytest.approx(1 / 1.01, rel=1e-9)
+
+
+def test_paired_ratio_with_a_swapped_case_fails():
+    with pytest.raises(ValueError):
+        paired_gain_ratio(gains(0.7, 0.7, held=-0.2), gains(0.7, 0.7))
+    minus = gains(0.7, 0.7, held=-0.2)
+    minus["level"] = 0.2
+    with pytest.raises(ValueError):
+        paired_gain_ratio(gains(0.7, 0.7), minus)
+
+
+def test_paired_ratio_with_a_garbled_case_fails():
+    minus = gains(0.7, 0.7, held=-0.2)
+    minus["signal_decision"] = float("nan")
+    with pytest.raises(ValueError):
+        paired_gain_ratio(gains(0.7, 0.7), minus)
+    del minus["signal_decision"]
+    with pytest.raises(KeyError):
+        paired_gain_ratio(gains(0.7, 0.7), minus)
+
+
+def case(signal=0.7, reference=0.7, residues=None, held=0.2):
     """Measures of one case whose followers step by +-100 mV at the output with the given residues (percent)."""
     residues = residues or {}
-    found = gains(signal, reference)
+    found = gains(signal, reference, held)
     for number, follower in enumerate(FOLLOWERS):
         sign = 1 if number % 2 == 0 else -1
         final = 0.5 + sign * 0.1
@@ -123,10 +153,13 @@ def test_summary_picks_the_worst_follower_in_both_orders():
 
 
 def test_summary_picks_the_ratio_farthest_from_one_in_both_orders():
-    low, high = case(reference=0.693), case(reference=0.7035)
-    for first, second in ((low, high), (high, low)):
-        figures = summarize({"l1_plus": first, "l1_minus": second})
-        assert figures["gain_ratio"] == pytest.approx(0.99, rel=1e-9)
+    low, high = case(reference=0.693), case(reference=0.7035, held=-0.2)
+    figures = summarize({"l1_plus": low, "l1_minus": high})
+    assert figures["gain_ratio"] == pytest.approx(0.99, rel=1e-9)
+    low, high = case(reference=0.693, held=-0.2), case(reference=0.7035)
+    figures = summarize({"l1_plus": high, "l1_minus": low})
+    assert figures["gain_ratio"] == pytest.approx(0.99, rel=1e-9)
+    assert figures["gain_ratio_paired"] == pytest.approx((0.7035 + 0.693) / 1.4, rel=1e-9)
     figures = summarize({"l1_plus": case(reference=0.714), "l1_minus": low})
     assert figures["gain_ratio"] == pytest.approx(1.02, rel=1e-9)
 

@@ -27,7 +27,7 @@ production trim procedure is Python.
 |---|---|---|
 | buffer | spice/buffer.spice | I/Q track-and-hold (200 fF), input mux with dummies, four matched NMOS followers, four 2.3 pF series capacitors C_AZ, auto-zero switches, IBIAS mirror, VAZ bias |
 | pvcn | spice/pvcn.spice, layout/pvcn.tcl | three differential 200 fF pairs with PMOS sampling switches and injection dummies, selector with sign swap and zero; drawn in Magic, every whole-macro bench simulates its extraction |
-| comparator | spice/comparator.spice, layout/comparator.tcl | four-input StrongArm with PMOS input pairs on two matched current-source tails, 7-bit offset code OFS, set-reset latch; drawn in Magic, its own configuration simulates the extraction, the whole-macro benches still its schematic |
+| comparator | spice/comparator.spice, layout/comparator.tcl | four-input StrongArm with PMOS input pairs on two matched current-source tails, 7-bit offset code OFS of steered long current sources, set-reset latch; drawn in Magic, every whole-macro bench simulates its extraction |
 | delay | spice/delay.spice | gate passing CLK16 edges 15 to 3, current-starved stages with supply- and temperature-compensated sources, binary groups of identical trim units |
 | drivers | spice/drivers.spice | transistor-level CLKD flip-flops for F1..F3, break-before-make switch drivers and DLY_OUT gate, kit buffers for CLKB and the comparator clock |
 | core | spice/core.spice | instances of the five leaves and the wire loads between them |
