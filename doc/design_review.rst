@@ -209,9 +209,10 @@ was changed.
      - The README's cost figures: 150 s per simulated microsecond at tt with the first-cut delay,
        80 s with the gated delay of fewer devices, 120 s once the two-tail comparator with its
        offset code is in, 61 s with ngspice's truncation-error factor kept at 7 under the
-       cosimulated logic and transistor-level switch drivers, against the 40 s aimed at. In run AB
-       (`.ci/run` on a clean clone of commit 38ada80) every whole-macro bench at every corner had
-       finished 41 minutes in, the macro's configuration ended after 65 minutes (the last
-       of the 30 offset seeds), and the whole of CI took 81 minutes on 8 cores (602 minutes of
-       CPU), within the 120 minutes CI allows but over the 45 minutes asked for and the 30 aimed
-       at. Listed as whole_macro_cost.
+       cosimulated logic and transistor-level switch drivers, and about 67 s on a loaded machine
+       with the comparator of half the devices and its extraction in place, against the 40 s
+       aimed at (listed as whole_macro_cost). Run AB (`.ci/run` on a clean clone of commit 38ada80)
+       took 81 minutes on 8 cores (602 minutes of CPU), 40% of it in two offset benches. With
+       their searches that no locked row reads moved outside CI, run AC (`.ci/run` on a clean
+       clone of dafc213) took 37 minutes 26 seconds (264 minutes of CPU), within the 45 minutes
+       asked for and over the 30 aimed at.

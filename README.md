@@ -36,35 +36,72 @@ production trim procedure is Python.
 
 ## Results
 
-The first table holds the figures of the present circuits from run AB, which is `.ci/run` on a clean
-clone of commit 38ada80 beside ../shared with an empty HOME, and so `signoff run` whole on every
+The first table holds the figures of the present circuits from run AC, which is `.ci/run` on a clean
+clone of commit dafc213 beside ../shared with an empty HOME, and so `signoff run` whole on every
 configuration. It ended with SIGNOFF OPEN for the macro and the comparator and SIGNOFF PASS for the
-network, exit 0, after 81 minutes on 8 cores (602 minutes of CPU): every whole-macro bench at every
-corner had finished 41 minutes in, the macro's configuration 65 minutes in, after the last of the 30
-offset seeds, and the comparator's own configuration took 18 minutes. The whole-macro figures come from the schematic with the network extracted; the
-comparator's own configuration simulates its extraction.
+network, exit 0, after 37 minutes 26 seconds on 8 cores (264 minutes of CPU). The whole-macro benches
+simulate the network and the comparator extracted and the buffer, delay and drivers on the schematic;
+the comparator's and the network's own configurations simulate their extractions.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_below | at least 15 ns | 20.83 | 25.34 | 19.22 | schematic | AB |
-| trim_above | at least 15 ns | 19.93 | 22.71 | 18.66 | schematic | AB |
-| trim_step | at most 2.5 ns | 1.705 | 1.970 | 1.592 | schematic | AB |
-| trim_monotonic | at least 0 ns | 1.133 | 1.305 | 0.972 | schematic | AB |
-| trim code picked at 1.2 V and 27 C | | 20 | 16 | 24 | schematic | AB |
-| reference_error | at most 8 mV | 0.272 | 2.843 | 4.192 | schematic, network extracted | AB |
-| signed level errors L1, L2, L3 | | −0.27, −0.06, +0.11 mV | −1.48, −2.30, −2.84 mV | −2.18, −3.39, −4.19 mV | schematic, network extracted | AB |
-| g_r/g_s in the references bench | 1 ± 0.002 (DR5) | 1.0084 | 1.0203 | 0.9935 | schematic, network extracted | AB |
-| transition_22p5 | at most 0.4 LSB | 0.0 | 0.1 | 0.1 | schematic, network extracted | AB |
-| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | schematic, network extracted | AB |
-| function_typical, bit errors of the 30-bit GFSK burst | 0 | 0 | | | schematic, network extracted | AB |
-| analog_power | at most 36 µW | 25.68 | (18.48) | (44.35) | schematic, network extracted | AB |
-| offset_before, sigma of 30 seeds | at most 6 mV | 3.196 | | | schematic | AB |
-| offset_after, sigma of 30 seeds | at most 2 mV | 0.140 | | | schematic | AB |
-| logic_bench, logic_reset, both planted logic faults | 0 failures, 0 unknown, caught | pass | | | RTL | AB |
+| trim_below | at least 15 ns | 20.71 | 23.95 | 18.75 | schematic | AC |
+| trim_above | at least 15 ns | 19.16 | 21.67 | 17.37 | schematic | AC |
+| trim_step | at most 2.5 ns | 1.555 | 1.812 | 1.431 | schematic | AC |
+| trim_monotonic | at least 0 ns | 1.170 | 1.364 | 1.032 | schematic | AC |
+| delay_drift, code 16 over 1.08 to 1.32 V and -40 to 85 C | at most 1.5 ns | 0.696 | 1.34 | 1.43 | schematic | AC |
+| trim code picked at 1.2 V and 27 C | | 18 | 15 | 21 | schematic | AC |
+| reference_error | at most 8 mV | 0.333 | 2.639 | 1.498 | network and comparator extracted | AC |
+| signed level errors L1, L2, L3 | | −0.33, −0.17, −0.04 mV | −1.37, −2.14, −2.64 mV | −1.04, −1.34, −1.50 mV | network and comparator extracted | AC |
+| g_r/g_s, two runs at 22.5 and 202.5 degrees | 0.998 to 1.002 | 0.99946 | 0.99908 | 1.00000 | network and comparator extracted | AC |
+| transition_22p5 | at most 0.4 LSB | 0.1 | 0.0 | 0.0 | network and comparator extracted | AC |
+| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | network and comparator extracted | AC |
+| function_typical, bit errors of the 30-bit GFSK burst | 0 | 0 | | | network and comparator extracted | AC |
+| analog_power | at most 36 µW | 29.24 | | | network and comparator extracted | AC |
+| offset_before, sigma of 30 seeds | at most 6 mV | 3.367 | | | buffer schematic, comparator extracted | AC |
+| offset_after, sigma of 30 seeds | at most 2 mV | 0.108 | | | buffer schematic, comparator extracted | AC |
+| network_error, the network alone | at most 8 mV | 0.337 | 0.342 | 0.355 | extracted | AC |
+| comparator_offset, sigma | at most 2 mV | none printed: seed 21 stops with 'timestep too small'; the other 29 give 0.048 mV (zero codes 62 to 108) | | | extracted | AC |
+| OFS smallest step at the gates, 1.08 to 1.32 V | at least 0.1 mV, monotonic | 0.101 to 0.118 | 0.072 to 0.075 | −0.213 to −0.196 | extracted | AC |
+| OFS largest step at the gates, 1.08 to 1.32 V | at most 0.2 mV | 0.140 to 0.148 | 0.225 to 0.235 | 0.273 to 0.286 | extracted | AC |
+| OFS span each way at the gates, 1.08 to 1.32 V | at least 6 mV | 8.18 to 8.68 | 6.52 to 7.06 | 9.96 to 10.53 | extracted | AC |
+| wander of the offset loop at the gates (stretch) | 0.1 mV | 0.088 | 0.073 | 0.105 | extracted, from .noise | AC |
+| logic_bench, logic_reset, both planted logic faults, the planted layout fault of the network | 0 failures, 0 unknown, caught | pass | | | RTL, extracted | AC |
 
-The level errors at ss_cold and ff_hot carry the delay's drift from its 1.2 V, 27 C trim, which
-signoff/pending lists as delay_drift. The power at ff_hot, 1.32 V and 85 C is printed only; the row
-is judged at tt.
+The analog power grew from 25.7 µW (run AB) with the comparator's offset sources, which run all
+the time, and the delay's larger bias. Its stretch goal of 18 µW is not met. The OFS rows, the
+comparator_offset row and the OFS bus fault are open (signoff/pending).
+
+Run AB, `.ci/run` on a clean clone of 38ada80 before the present comparator, delay and buffer,
+took 81 minutes (602 minutes of CPU), of which about 127 and 110 minutes of CPU went to the offset
+and comparator_offset benches. Their searches that no locked row reads now run outside CI (make
+offset-levels), which brought one offset seed from about 4 minutes to 54 s.
+
+Figures of the present circuits from runs outside CI:
+
+| figure | value | target | source | run |
+|---|---|---|---|---|
+| offset_before and offset_after, sigma of 199 of 200 seeds (seed 38 stopped with 'timestep too small') | 3.275 and 0.164 mV | at most 6 and 2 mV | schematic, comparator as of 38ada80 | AD |
+| L1 as held in slot 12 at ff, 85 C, 1.08 V; held level change from slot 4 to slot 12 | −0.935 mV; −0.487 mV | within ±1.0 mV | extracted | AE |
+| network_error at ff/85 C/1.08 V, ff/85 C/1.32 V with worst-case passives, ss/−40 C/1.08 V with best-case passives | 0.447, 0.301, 0.403 mV | at most 8 mV | extracted | AE |
+| follower settling and g_r/g_s (single case) at the three crossings | at most 0.091%; 0.9986 to 0.9992 | 0.1%; 1 ± 0.002 | schematic | AE |
+| trim rows at the three crossings | below 17.64 to 23.01 ns, above 16.38 to 21.24 ns, steps 0.982 to 1.758 ns | as the trim rows | schematic | AE |
+| OFS at the three crossings: smallest step, largest step, span | −0.213 to 0.078 mV, 0.240 to 0.286 mV, at least 6.98 mV | 0.1 to 0.2 mV, 6 mV | extracted | AE |
+| network_error with the planted strap over the F3_B rail at tt, ss_cold, ff_hot | 9.16, 7.40, 11.19 mV | fails the 8 mV row | extracted | AF |
+| decision at 2 mV, offset code at mid scale, at tt, ss_cold, ff_hot | 11.5, 12.1, 11.0 ns (8.1, 8.6, 7.9 ns on the schematic) | within the 29 ns read | extracted | AG |
+| extracted wiring on xa, xb, the tails, outa, outb | 36.0, 36.1, 25.2, 25.6, 11.5, 11.8 fF | | extracted | AG |
+| comparator power at tt, five decisions a microsecond | 3.36 µW (2.39 µW on the schematic) | 3 µW | extracted | AG |
+| comparator devices | 98 MOS and one MIM (192 before) | | schematic | AG |
+| g_r/g_s, two runs, on the buffer of 38ada80 | 1.0035, 1.0159, 0.9896 at tt, ss_cold, ff_hot | 1 ± 0.002 | network extracted | AH |
+
+Run AD is `make offset200` on commit 56057c8 (107 minutes on two cores); signoff prints no sigma
+when a seed fails, so the figures are read from the 199 seeds' logs. Run AE is `make crossings`
+(`signoff run signoff/crossings/crossings.toml`) on the tree of dafc213, which ended SIGNOFF FAIL
+on the three OFS rows that signoff/pending lists. Run AF is `signoff sim signoff/pvcn.toml network`
+on copies with the strap of the planted layout fault (99 µm long; 110 µm made the lag bench stop at
+ff_hot). Run AG is a decision-time deck and `signoff extract` on the drawn comparator of dafc213.
+Run AH is the two-run references bench at the three corners on a copy with the buffer of 38ada80.
+Run AI is `make` in the clean clone of run AC, after it, with nothing else on the machine.
 
 The tables after it hold the figures of the first cut, all on the schematic, and describe commit
 8ed6e87 only. Run E made every figure of them
@@ -106,9 +143,9 @@ Run B is `signoff sim signoff/phase_adc.toml logic` and `logic_reset` on commit 
 
 The levels at ss_cold and ff_hot carry the drift of the delay from the 1.2 V, 27 C trim to the
 corner's own supply and temperature (about −3.9 ns at ss_cold and +3.7 ns at ff_hot), which the
-design notes explain and signoff/pending lists as delay_drift. g_r/g_s misses DR5's ±0.2%,
-because each level has one slot to settle through its follower while the held I has five; this
-is listed as gain_ratio. At tt a reference 3% short accounts for the 0.2 LSB by which the 22.5
+design notes explain (the present delay drifts by at most 1.43 ns, run AC). g_r/g_s missed DR5's
+±0.2% in the first cut, because each level had one slot to settle through its follower while the
+held I had five (within 0.1% now, run AC). At tt a reference 3% short accounts for the 0.2 LSB by which the 22.5
 degree transition falls late.
 
 Figures of the present circuits, each from one bench at one corner:
@@ -288,10 +325,12 @@ sectors bench in four segments of four conversions, the GFSK burst in six of fiv
 repeating the last code of the one before), the transition bench in two of five.
 
 Simulation cost of the present circuits. With ngspice's truncation-error factor kept at 7 under
-the cosimulated logic (xtrtol), a largest step of 0.5 ns and the transistor-level drivers, a
-simulated microsecond at tt takes about 23,600 Newton iterations, 61 s of one core (run W), against
-150 s for the first cut; the 40 s aimed at is not reached. `make`, the GFSK burst at tt, took 11
-minutes with other work on the machine (run X), and run AB, the whole of CI, 81 minutes.
+the cosimulated logic (xtrtol), a largest step of 0.5 ns, the transistor-level drivers and the
+comparator of 98 devices extracted, a simulated microsecond at tt takes about 24,600 Newton
+iterations and 52 s of one core (run AI: the six 5.95 µs GFSK segments took 306 to 316 s each side
+by side), against 150 s for the first cut; the 40 s aimed at is not reached. `make`, the GFSK burst
+at tt, took 6 minutes 44 seconds on the idle machine (run AI, 34 minutes of CPU), and run AC, the
+whole of CI, 37 minutes 26 seconds.
 
 Simulation cost of the first cut. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
 (a 300 ns profile at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are the operating
