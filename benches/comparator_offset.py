@@ -214,10 +214,7 @@ def code_figures(thresholds):
 
 def code_thresholds_mv(figures, brackets):
     """{code: threshold in mV} of a run whose every decision resolved."""
-    if figures.get("invalid") is None:
-        raise ngspice.SimulationError("invalid is missing from the log")
-    if figures["invalid"] != 0:
-        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
+    offset.valid(figures)
     try:
         return {code: threshold_mv(brackets[f"code{code}"]) for code in CODES}
     except KeyError as missing:
@@ -225,10 +222,7 @@ def code_thresholds_mv(figures, brackets):
 
 
 def summary(figures, brackets):
-    if figures.get("invalid") is None:
-        raise ngspice.SimulationError("invalid is missing from the log")
-    if figures["invalid"] != 0:
-        raise ngspice.SimulationError(f"{figures['invalid']:g} decisions left OUT between logic levels")
+    offset.valid(figures)
     try:
         return {"code": figures["zero_code"], "after_mv": threshold_mv(brackets["after"])}
     except KeyError as missing:

@@ -2,6 +2,7 @@ import math
 import os
 from numbers import Real
 
+from benches.references import path_gain
 from phase_adc import ngspice
 
 SLOT = 62.5e-9
@@ -273,15 +274,9 @@ def paired_gain_ratio(plus, minus):
     """g_r/g_s from the two L1 cases, whose held I and level have opposite signs: each gain is the change of
     its gate difference over the change of its input, so the offsets and kickback that the cases share drop
     out, and the zero readings with them."""
-    gains = []
-    for name, gates in (("held_i", "signal_decision"), ("level", "reference_decision")):
-        if not (plus[name] >= SMALLEST_STEP and minus[name] <= -SMALLEST_STEP):
-            raise ValueError(f"{name} reads {plus[name] * 1e3:.2f} and {minus[name] * 1e3:.2f} mV, not of opposite signs")
-        gain = (plus[gates] - minus[gates]) / (plus[name] - minus[name])
-        if not 0.3 < gain < 1.2:
-            raise ValueError(f"path gain {gain:.4f} from {name} is not a follower path's")
-        gains.append(gain)
-    signal, reference = gains
+    signal, reference = (path_gain({"plus": plus[gates], "minus": minus[gates]},
+                                   {"plus": plus[name], "minus": minus[name]})
+                         for name, gates in (("held_i", "signal_decision"), ("level", "reference_decision")))
     return reference / signal
 
 
