@@ -7,7 +7,7 @@ DRAWN := pvcn comparator
 comma := ,
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all gfsk test logic layout crossings offset200 offset-levels pictures install clean
+.PHONY: all gfsk test logic layout crossings offset200 offset-levels powerup pictures install clean
 
 all: gfsk
 
@@ -49,6 +49,9 @@ offset200: install logic
 
 offset-levels: install layout
 	signoff run signoff/mismatch/mismatch.toml
+
+powerup: install logic layout
+	signoff run signoff/powerup/powerup.toml
 
 # the layout pictures of the datasheet
 pictures: layout

@@ -44,8 +44,12 @@ def logic_link(folder):
     return "./sar_cosim.vvp"
 
 
-def deck(title, body, folder, trim, amplitude=1.0):
-    """A whole-macro deck: title, models and cells, the macro, the testbench and the bench's own body."""
+HARNESS = ROOT / "benches" / "harness.spice"
+
+
+def deck(title, body, folder, trim, amplitude=1.0, harness=None):
+    """A whole-macro deck: title, models and cells, the macro, the testbench and the bench's own body.
+    A bench that changes the testbench passes its text as harness."""
     top = (ROOT / "spice" / "phase_adc.spice").read_text().replace("$ROOT/build/sar_cosim.vvp", logic_link(folder))
     return "\n".join([
         title,
@@ -54,7 +58,7 @@ def deck(title, body, folder, trim, amplitude=1.0):
         top,
         (ROOT / "spice" / "core.spice").read_text(),
         f".param trim={int(trim)} amplitude={amplitude}",
-        (ROOT / "benches" / "harness.spice").read_text(),
+        HARNESS.read_text() if harness is None else harness,
         body,
         ".end",
     ])

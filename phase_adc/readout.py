@@ -36,6 +36,21 @@ def codes_at_valid(time, valid, bits, threshold, settle=5e-9):
     return codes, instants
 
 
+def word_at(time, bits, threshold, instant):
+    """The binary word on bits (most significant first) at an instant inside the waveform."""
+    time = np.asarray(time, dtype=float)
+    if not bits or any(len(bit) != len(time) for bit in bits):
+        raise ReadoutError("the waveforms differ in length or there are none")
+    if np.any(np.diff(time) < 0):
+        raise ReadoutError("time runs backwards")
+    if not time[0] <= instant <= time[-1]:
+        raise ReadoutError(f"{instant * 1e9:.1f} ns lies outside the waveform")
+    word = 0
+    for bit in bits:
+        word = 2 * word + int(float(np.interp(instant, time, bit)) > threshold)
+    return word
+
+
 def sector(phase_degrees):
     """The ideal code: the 22.5 degree sector that holds the phase."""
     if not math.isfinite(phase_degrees):

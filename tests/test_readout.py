@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from phase_adc.ngspice import SimulationError
-from phase_adc.readout import FIRST_VALID, ReadoutError, codes_at_valid, conversions, sector
+from phase_adc.readout import FIRST_VALID, ReadoutError, codes_at_valid, conversions, sector, word_at
 
 
 def waveform(codes, start, period=1e-6, step=1e-9, vdd=1.2):
@@ -85,3 +85,22 @@ def test_missing_column_and_garbled_files_fail(tmp_path):
     garbled.write_text("time v(valid)\n0 x\n")
     with pytest.raises(SimulationError):
         conversions(garbled, 0.6)
+
+
+def test_word_read_at_an_instant_with_msb_first():
+    time = np.array([0.0, 1e-6, 2e-6])
+    bits = [np.array([0.0, 1.2, 1.2]), np.array([1.2, 1.2, 0.0]), np.array([0.0, 0.0, 1.2])]
+    assert word_at(time, bits, 0.6, 1e-6) == 0b110
+    assert word_at(time, bits[::-1], 0.6, 1e-6) == 0b011
+    assert word_at(time, bits, 0.6, 2e-6) == 0b101
+
+
+def test_word_outside_the_waveform_or_from_garbled_bits_fails():
+    time = np.array([0.0, 1e-6])
+    bits = [np.array([0.0, 1.2]), np.array([1.2, 1.2])]
+    with pytest.raises(ReadoutError):
+        word_at(time, bits, 0.6, 3e-6)
+    with pytest.raises(ReadoutError):
+        word_at(time, [bits[0][:1], bits[1]], 0.6, 0.5e-6)
+    with pytest.raises(ReadoutError):
+        word_at(time, [], 0.6, 0.5e-6)
