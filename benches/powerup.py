@@ -4,7 +4,8 @@ The run starts from zero supply with no operating point. VDDA, VDDD, the bench's
 the static pins ramp from zero together; REFCLK and the I/Q sources are live from the start. RST_N rises a
 wait after the ramp and RELEASE_LEAD before a SYNC, so that the search frame begins as soon after the
 release as the frame grid allows. The four frames after the search frame convert phases whose codes are
-known. Case "ready" waits the README's minimum; case "early" waits 1 us and is the case that fails.
+known. Case "ready" waits the minimum that the README's Timing section gives RST_N; case "early" waits 1 us
+and is the case that fails.
 
 The logic's bridges drive their outputs at the corner's full supply from time zero, while VDDD ramps for
 0.1 us, so the logic's outputs are not modelled during the ramp itself.

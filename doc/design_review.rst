@@ -216,3 +216,22 @@ was changed.
        their searches that no locked row reads moved outside CI, run AC (`.ci/run` on a clean
        clone of dafc213) took 37 minutes 26 seconds (264 minutes of CPU), within the 45 minutes
        asked for and over the 30 aimed at.
+
+
+Found after the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR17
+     - RST_N released 1 µs after the supplies: the biases still charge, the search leaves OFS at a rail.
+     - Codes wrong up to 0.5 ms
+     - RST_N held low 20 µs after the supplies (README, Timing).
+     - make powerup at three corners.

@@ -93,6 +93,11 @@ Figures of the present circuits from runs outside CI:
 | comparator power at tt, five decisions a microsecond | 3.36 µW (2.39 µW on the schematic) | 3 µW | extracted | AG |
 | comparator devices | 98 MOS and one MIM (192 before) | | schematic | AG |
 | g_r/g_s, two runs, on the buffer of 38ada80 | 1.0035, 1.0159, 0.9896 at tt, ss_cold, ff_hot | 1 ± 0.002 | network extracted | AH |
+| power-up, RST_N released 20 µs after the ramp: wrong codes of the four conversions after the search frame | 0, 0, 0 at tt, ss_cold, ff_hot | 0 | network and comparator extracted | AJ |
+| the same runs: OFS after the search, and four frames later | 79 and 80, 79 and 80, 78 and 78 | | network and comparator extracted | AJ |
+| the same runs: time from the end of the ramp until the comparator's tail bias vbp stays within 10 mV of its value in the last frame | 11.73, 14.08, 9.45 µs | before RST_N rises, 20 µs | network and comparator extracted | AJ |
+| the same for the delay's source bias pb | 5.44, 6.88, 4.32 µs | before RST_N rises, 20 µs | network and comparator extracted | AJ |
+| power-up, RST_N released 1 µs after the ramp, the case that fails: codes of the four conversions | 0, 0, 0, 0 at tt and at ss_cold, with OFS 0 after the search; at ff_hot OFS 127 after the search and 8 for the first code, then 'timestep too small' 4.28 µs into the run | 0, 4, 8, 12 | network and comparator extracted | AJ |
 
 Run AD is `make offset200` on commit 56057c8 (107 minutes on two cores); signoff prints no sigma
 when a seed fails, so the figures are read from the 199 seeds' logs. Run AE is `make crossings`
@@ -102,6 +107,18 @@ on copies with the strap of the planted layout fault (99 µm long; 110 µm made 
 ff_hot). Run AG is a decision-time deck and `signoff extract` on the drawn comparator of dafc213.
 Run AH is the two-run references bench at the three corners on a copy with the buffer of 38ada80.
 Run AI is `make` in the clean clone of run AC, after it, with nothing else on the machine.
+
+Run AJ is `make powerup` (`signoff run signoff/powerup/powerup.toml`) in a clean clone of commit
+7d4d4eb. Each run starts from zero supply with no operating point: VDDA, VDDD, IBIAS, the bench's clock
+buffers and the static pins ramp from zero in 0.1 µs, RST_N rises 20 µs (case ready) or 1 µs (case
+early) after the ramp and 50 ns before a SYNC, and the four frames after the search frame convert
+11.25, 101.25, 191.25 and 281.25 degrees with the code that the corner's production trim picks (18,
+15 and 21). It ended SIGNOFF OPEN on the early case, which signoff/pending lists, after 16 minutes on
+8 cores (70 minutes of CPU). The 20 µs wait leaves 6 µs over the slowest bias, vbp at ss_cold, and at
+the release vbp is within 1.13 mV of its last-frame value at every corner. A ready run (25.95 µs)
+took about 800 s of one core, 31 s a simulated microsecond, since nothing converts while RST_N is
+low; an early run (6.95 µs) took 222 s at ss_cold and 260 s at tt. The figures of the early case at
+ff_hot are read, with the project's readout, from the record that ngspice wrote up to its stop.
 
 The tables after it hold the figures of the first cut, all on the schematic, and describe commit
 8ed6e87 only. Run E made every figure of them
@@ -241,7 +258,7 @@ schematic with the network extracted:
 | IBIAS | input | 1 µA bias current into the macro |
 | CLK16 | input | 16 MHz clock, rising edges lead REFCLK's sixteenth instants by 25 ns |
 | SYNC | input | frame sync, rises once a REFCLK period at REFCLK phase 0 |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | asynchronous reset, active low; held low for at least 20 µs after VDDA, VDDD and IBIAS are within their ranges (see Timing) |
 | TRIM[4:0] | input | delay code, 0 shortest |
 | TEST | input | enables DLY_OUT |
 | DOUT[3:0] | output | sector code: code c covers phases c·22.5° to (c+1)·22.5° |
@@ -274,6 +291,13 @@ The frame begun by the first SYNC after reset converts nothing. It searches the 
 zero-input decision a bit from slot 4 to slot 10, most significant first, and feeds two more
 decisions in slots 11 and 12 to the counter. From then on the counter takes the decision of slot 4
 of each frame and moves OFS by one step when it reaches four either way.
+
+RST_N must be held low until VDDA, VDDD and IBIAS have been within their ranges for at least 20 µs,
+so that the comparator's tail bias and the delay's source bias have charged their capacitors before
+the offset search. Released earlier, the search can leave OFS at a rail, and the codes are then wrong
+until the counter has walked it back, four frames a step, for up to about 500 frames. With that wait
+kept, the search ends within a step of balance and the loop has settled before the first valid code
+(run AJ).
 
 ## Production trim
 
@@ -316,6 +340,7 @@ The project needs, on the machine:
 | `make crossings` | the blocks' shortest benches at the range crossings (signoff/crossings/crossings.toml), outside CI |
 | `make offset200` | the offset bench with 200 seeds at tt, outside CI |
 | `make offset-levels` | the offset loop's residue at the levels, off VCM and with one input device shifted, 30 seeds at tt (signoff/mismatch/mismatch.toml), outside CI |
+| `make powerup` | the whole macro from zero supply at tt, ss_cold and ff_hot, RST_N released 20 µs and, as the case that fails, 1 µs after the ramp, then the search frame and four checked conversions (signoff/powerup/powerup.toml), outside CI |
 | `make pictures` | doc/layout_pvcn.png and doc/layout_comparator.png from the drawn blocks |
 | `python3 -m benches.make_gfsk` | writes the GFSK bit pattern in tests/cases/ |
 
