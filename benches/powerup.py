@@ -22,7 +22,7 @@ import numpy as np
 from benches import segments
 from phase_adc import macro, ngspice
 from phase_adc.production import trimmed_code
-from phase_adc.readout import conversions, sector, word_at
+from phase_adc.readout import frame_codes, sector, word_at
 
 WAITS = {"ready": 20e-6, "early": 1e-6}
 RAMP = 0.1e-6
@@ -51,7 +51,7 @@ class Schedule:
 def schedule(wait):
     """The ramp and the release for a wait, with the release RELEASE_LEAD before the next SYNC that leaves
     room for the ramp after time zero."""
-    if not (isinstance(wait, (int, float)) and math.isfinite(wait) and wait > 0):
+    if isinstance(wait, bool) or not (isinstance(wait, (int, float)) and math.isfinite(wait) and wait > 0):
         raise ValueError(f"wait {wait!r} is not a positive time")
     earliest = wait + RAMP + RELEASE_LEAD
     frame = max(0, math.ceil((earliest - macro.REFERENCE_START) / macro.PERIOD - 1e-9))
@@ -169,7 +169,7 @@ def main():
         raise ngspice.SimulationError(f"{table} lacks {', '.join(missing)}")
     time = columns["time"]
     ofs = [columns[f"v({node})"] for node in OFS_BITS]
-    wrong, lines = judge(conversions(folder / table, vdd / 2), plan.search_frame)
+    wrong, lines = judge(frame_codes(columns, vdd / 2, folder / table), plan.search_frame)
     print("\n".join(lines))
 
     first = plan.search_frame + 1

@@ -11,6 +11,14 @@ class ReadoutError(ValueError):
     pass
 
 
+def _word(time, bits, threshold, instant):
+    """The word on bits, most significant first, at an instant; the callers check the waveforms."""
+    word = 0
+    for bit in bits:
+        word = 2 * word + int(float(np.interp(instant, time, bit)) > threshold)
+    return word
+
+
 def codes_at_valid(time, valid, bits, threshold, settle=5e-9):
     """The code on the output bits (most significant first) shortly after each rising edge of valid."""
     time = np.asarray(time, dtype=float)
@@ -27,11 +35,7 @@ def codes_at_valid(time, valid, bits, threshold, settle=5e-9):
         instant = crossing + settle
         if instant > time[-1]:
             continue
-        code = 0
-        for bit in bits:
-            level = float(np.interp(instant, time, bit))
-            code = 2 * code + int(level > threshold)
-        codes.append(code)
+        codes.append(_word(time, bits, threshold, instant))
         instants.append(crossing)
     return codes, instants
 
@@ -45,10 +49,7 @@ def word_at(time, bits, threshold, instant):
         raise ReadoutError("time runs backwards")
     if not time[0] <= instant <= time[-1]:
         raise ReadoutError(f"{instant * 1e9:.1f} ns lies outside the waveform")
-    word = 0
-    for bit in bits:
-        word = 2 * word + int(float(np.interp(instant, time, bit)) > threshold)
-    return word
+    return _word(time, bits, threshold, instant)
 
 
 def sector(phase_degrees):
@@ -68,10 +69,14 @@ def conversions(path, threshold):
 
     Frame n is the conversion whose I/Q hold falls n periods after the reference clock starts.
     """
-    columns = ngspice.read_table(path)
+    return frame_codes(ngspice.read_table(path), threshold, path)
+
+
+def frame_codes(columns, threshold, source):
+    """{frame: code} from the columns of a whole-macro record read from source, as conversions."""
     names = ["time", "v(valid)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)"]
     if missing := [name for name in names if name not in columns]:
-        raise ReadoutError(f"{path} lacks {', '.join(missing)}")
+        raise ReadoutError(f"{source} lacks {', '.join(missing)}")
     bits = [columns[name] for name in names[2:]]
     codes, instants = codes_at_valid(columns["time"], columns["v(valid)"], bits, threshold)
     found = {}

@@ -26,7 +26,7 @@ def test_release_comes_a_wait_after_the_ramp_and_just_before_a_sync(wait, frame)
     assert plan.stop == pytest.approx(segments.stop_time(frame + 4))
 
 
-@pytest.mark.parametrize("wait", [0, -1e-6, math.nan, "20u", None])
+@pytest.mark.parametrize("wait", [0, -1e-6, math.nan, "20u", None, True])
 def test_a_wait_that_is_not_a_positive_time_fails(wait):
     with pytest.raises(ValueError):
         powerup.schedule(wait)
