@@ -270,6 +270,18 @@ Compact drawn comparator
    of 62 to 108, so a seed whose own offset adds to the systematic one comes within 19 codes of the
    top of the range at tt.
 
+Substrate ties beside a long channel
+   The kit's latch-up rule LU.b asks that every part of N+ Activ lie within 20 µm of a substrate
+   tie. Cause: XMBU's channel is 30 µm long, and with ties only at the ends of its stretch of the
+   last row, its middle lay 26.5 µm from the nearest one (phase_adc.latchup on the layout without
+   the tie); the kit's DRC deck, which signoff runs, flags an N+ Activ only when no part of it comes
+   within 20 µm of a tie, so it passed. Fix: a tie on each side of XMBU. On the drawn comparator
+   the farthest part of any N+ Activ now lies 17.46 µm from a tie, and on the drawn network
+   9.80 µm (phase_adc.latchup; tests/test_latchup.py measures both blocks in CI). The tie shifts
+   the last row by 0.65 µm. On the extraction (signoff's pex of both layouts) the wiring of xa, xb,
+   the tails, outa, outb and vbp moved by at most 0.07 fF, and that of the OFS lines by up to
+   19 fF, since each of their spines stands at the middle of its tracks, which moved with the row.
+
 Delay and drivers
 -----------------
 

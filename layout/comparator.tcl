@@ -53,8 +53,9 @@ proc cell_row {outer centre} {
     return [concat tap $outer tap $centre tap [mirror $outer] tap]
 }
 
-# the quad's second row is its first turned about the centre, so the two halves of each input device share
-# one centroid, and the devices of each tail sit side by side in every row
+# The quad's second row is its first turned about the centre, so the two halves of each input device share
+# one centroid, and the devices of each tail sit side by side in every row. In the last row a substrate tie
+# stands on each side of XMBU, so that every part of its 30 um channel lies within 20 um of a tie (LU.b).
 set rows [list \
     nmos {tap XMEN1 XMEN2 XMEN3 tap XMS4 XMS3 XMDAN XMROA XMRXA XMLNA ~XMLNB ~XMRXB ~XMROB ~XMDBN ~XMR3 ~XMR4 tap} \
     pmos {tap XMEP1 XMEP2 tap XMS2 XMS1 XMDAP XMLPA ~XMLPB ~XMDBP ~XMR1 ~XMR2 tap XMEP3 tap} \
@@ -63,7 +64,7 @@ set rows [list \
     pmos {tap XMAP XMSP XMKP ~XMKN ~XMSN ~XMAN tap} \
     pmos {tap XMCKP XMBP XMDU XMI0P XMI1P XMI2P tap
           XMI3P XMI4P XMI6P XMO1P XMO2P XMIS1P XMA1P XMA2P XMIS3P tap} \
-    nmos {tap XMCKN XMBN XMBU XMI0N XMI1N XMI2N tap
+    nmos {tap XMCKN XMBN tap XMBU XMI0N XMI1N XMI2N tap
           XMI3N XMI4N XMI6N XMO1N XMO2N XMIS1N XMA1N XMA2N XMIS3N tap}]
 
 # geometry

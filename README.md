@@ -326,9 +326,9 @@ The project needs, on the machine:
 | ngspice 45 with d_cosim and Icarus's libvvp | all simulations |
 | Icarus Verilog | the SAR logic, compiled for d_cosim |
 | IHP SG13G2 PDK under $PDK_ROOT | device models and standard cells |
-| Python 3 with numpy and pytest | benches, trim procedure and tests (requirements.txt) |
+| Python 3 with numpy, pytest and klayout | benches, trim procedure, substrate-tie measurement and tests (requirements.txt) |
 | Magic | draws the network and the comparator from layout/pvcn.tcl and layout/comparator.tcl with the kit's device generators |
-| KLayout | the layout pictures (`make pictures`); signoff runs the kit's DRC deck with it |
+| KLayout | the layout pictures (`make pictures`); signoff runs the kit's DRC deck with it. The deck's latch-up rule LU.b passes an N+ Activ that comes within 20 µm of a substrate tie anywhere, so phase_adc/latchup.py measures every part of it in each drawn block (tests/test_latchup.py; a 'tool:' row in signoff/pending) |
 
 ## Use
 
@@ -342,6 +342,7 @@ The project needs, on the machine:
 | `make offset-levels` | the offset loop's residue at the levels, off VCM and with one input device shifted, 30 seeds at tt (signoff/mismatch/mismatch.toml), outside CI |
 | `make powerup` | the whole macro from zero supply at tt, ss_cold and ff_hot, RST_N released 20 µs and, as the case that fails, 1 µs after the ramp, then the search frame and four checked conversions (signoff/powerup/powerup.toml), outside CI |
 | `make pictures` | doc/layout_pvcn.png and doc/layout_comparator.png from the drawn blocks |
+| `python3 -m phase_adc.latchup build/layout/*.gds` | the largest distance from any part of N+ Activ to a substrate tie in each drawn block (rule LU.b, at most 20 µm) |
 | `python3 -m benches.make_gfsk` | writes the GFSK bit pattern in tests/cases/ |
 
 Long records run as segments side by side (benches/segments.py). Each segment starts from reset
