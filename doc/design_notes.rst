@@ -436,6 +436,17 @@ Truncation-error factor under the cosimulated logic
    about 29,000 iterations over the first 1.4 µs (reset and the search frame) and 22,000 in steady
    conversion, so about 115 s and 85 s, against the 40 s aimed at.
 
+Largest step of 0.4 ns
+   Cause: with a largest step of 0.5 ns, the first GFSK segment at tt stopped 1.2277 µs in with
+   'timestep too small, cause unrecorded' once the comparator's drawn last row gained its second
+   substrate tie. The deck had run at the 0.5 ns limit through the slow ramp of the delay's fifth
+   starved node and collapsed the step where that stage's detector output r5 fell (0.74 to 0.63 V
+   in 0.17 ns); the tie changed nothing in the delay, only the extracted comparator's wiring, so the
+   stop is the same weakness of a step grown across a slow ramp as the 2 ns stop above. Fix: the
+   whole-macro decks use a largest step of 0.4 ns. That segment then ran through in 717 s of one
+   core, against 675 s for a copy at 0.5 ns with 0.5 fF of wire added to the delay's r, s and y
+   nodes, which also ran through (copies of the CI deck of commit 752cf7a, two at a time).
+
 Operating point of the whole macro
    At tt the operating point of the whole macro converged only through ngspice's transient
    fallback, and at ss_cold even that diverged to NaN on every node, so the references and

@@ -14,10 +14,11 @@ PERIOD = 1e-6
 SLOT = 62.5e-9
 LEAD = 25e-9
 
-# Largest time step of a whole-macro transient. At 2 ns one references deck stopped with 'timestep too
-# small' 4.6 ns into a delay-line ramp, where the step had grown across the slow ramp; at 0.5 ns it ran
-# through in the same time, and CLKD moved by less than 50 ps from a run under a tighter step control.
-MAX_STEP = 0.5e-9
+# Largest time step of a whole-macro transient. A step that grows across a slow ramp of the delay line can
+# stop a deck with 'timestep too small' at the next fast edge: at 2 ns a references deck 4.6 ns into a ramp,
+# at 0.5 ns the first GFSK segment at tt at the fifth stage's detector 1.23 us in. At 0.4 ns that segment
+# runs through 6% slower than at 0.5 ns.
+MAX_STEP = 0.4e-9
 
 
 def edge(frame, slot, falling=False):
