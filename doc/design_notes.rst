@@ -445,7 +445,11 @@ Largest step of 0.4 ns
    stop is the same weakness of a step grown across a slow ramp as the 2 ns stop above. Fix: the
    whole-macro decks use a largest step of 0.4 ns. That segment then ran through in 717 s of one
    core, against 675 s for a copy at 0.5 ns with 0.5 fF of wire added to the delay's r, s and y
-   nodes, which also ran through (copies of the CI deck of commit 752cf7a, two at a time).
+   nodes, which also ran through (copies of the CI deck of commit 752cf7a, two at a time). The
+   fix is not whole: in the sign-off run of commit 2baddfa (run AL) the GFSK burst ran through
+   with no bit error, but two of the four sectors segments at ff_hot stopped the same way at
+   2.16609 and 3.1661 µs, the same instant of two frames, which at 0.5 ns ran through (run of
+   752cf7a). The cause at that instant is not found yet; function_corners is listed open.
 
 Operating point of the whole macro
    At tt the operating point of the whole macro converged only through ngspice's transient

@@ -17,7 +17,7 @@ LEAD = 25e-9
 # Largest time step of a whole-macro transient. A step that grows across a slow ramp of the delay line can
 # stop a deck with 'timestep too small' at the next fast edge: at 2 ns a references deck 4.6 ns into a ramp,
 # at 0.5 ns the first GFSK segment at tt at the fifth stage's detector 1.23 us in. At 0.4 ns that segment
-# runs through 6% slower than at 0.5 ns.
+# runs through 6% slower than at 0.5 ns, but two sectors segments at ff_hot stop (signoff/pending).
 MAX_STEP = 0.4e-9
 
 
