@@ -70,21 +70,21 @@ the comparator's and the network's own configurations simulate their extractions
 
 Since run AC the comparator's drawn last row has a substrate tie on each side of XMBU, and the
 whole-macro decks run at a largest step of 0.4 ns in place of 0.5 ns. Run AL is `.ci/run` on a
-clean clone of commit 2baddfa beside ../shared with an empty HOME. It exited 2 after 83 minutes
-on 8 cores (against 37 for run AC and 42 for the last run before it; the cause of the longer time
-was not looked into), with SIGNOFF FAIL for the macro, SIGNOFF OPEN for the comparator and SIGNOFF PASS for the network
-(275 tests passed, 2 xfailed). Its figures differ from the table's only in these rows:
-function_corners printed no figure at ff_hot, because two of the four sectors segments stopped
-with 'timestep too small' (listed in signoff/pending; 0 wrong codes at tt and ss_cold);
-reference_error 0.353, 2.59 and 1.508 mV; analog_power 29.19 µW; offset_before and offset_after
-3.161 and 0.112 mV; comparator_offset 0.035 mV sigma of all 30 seeds (zero codes 62 to 104); OFS
-smallest step 0.099 to 0.111, 0.072 to 0.076 and −0.225 to −0.205 mV and largest step 0.137 to
-0.144, 0.226 to 0.231 and 0.272 to 0.285 mV at tt, ss_cold and ff_hot; span each way at least
-8.13, 6.47 and 9.90 mV; wander 0.088, 0.072 and 0.105 mV; g_r/g_s 0.99944, 0.99901 and 1.00000.
-The trim, drift and transition rows read as in run AC, the GFSK burst had 0 bit errors and the
-logic rows 0 failures; the signed level errors were not read from this run. On the drawn comparator every part of N+
-Activ lies within 17.46 µm of a substrate tie, and on the drawn network within 9.80 µm
-(phase_adc.latchup on the layouts of 2baddfa).
+clean clone of commit 2baddfa beside ../shared with an empty HOME. It exited 2 after 83 minutes on
+8 cores (against 37 for run AC and 42 for the last run before it; the cause of the longer time was
+not looked into), with SIGNOFF FAIL for the macro, SIGNOFF OPEN for the comparator and SIGNOFF
+PASS for the network (275 tests passed, 2 xfailed). Of the table's rows, these read otherwise in
+run AL: function_corners printed no figure at ff_hot, because two of the four sectors segments
+stopped with 'timestep too small' (listed in signoff/pending), and 0 wrong codes of 16 sectors at
+tt and ss_cold; reference_error 0.353, 2.59 and 1.508 mV; g_r/g_s 0.99944, 0.99901 and 1.00000;
+analog_power 29.19 µW; offset_before and offset_after 3.161 and 0.112 mV; comparator_offset
+0.035 mV sigma of all 30 seeds (zero codes 62 to 104); OFS smallest step 0.099 to 0.111, 0.072 to
+0.076 and −0.225 to −0.205 mV and largest step 0.137 to 0.144, 0.226 to 0.231 and 0.272 to
+0.285 mV at tt, ss_cold and ff_hot; span each way at least 8.13, 6.47 and 9.90 mV; wander 0.088,
+0.072 and 0.105 mV. The trim, drift, trim code, transition, network_error, GFSK (0 bit errors)
+and logic rows read as in run AC; the signed level errors were not read from this run. On the
+drawn comparator every part of N+ Activ lies within 17.46 µm of a substrate tie, and on the drawn
+network within 9.80 µm (phase_adc.latchup on the layouts of 2baddfa).
 
 The analog power grew from 25.7 µW (run AB) with the comparator's offset sources, which run all
 the time, and the delay's larger bias. Its stretch goal of 18 µW is not met. The OFS rows, the
