@@ -428,28 +428,24 @@ Truncation-error factor under the cosimulated logic
    transition at tt: 0.10 LSB in both). One references deck then stopped with 'timestep too small'
    4.6 ns into a delay-line ramp of the search frame, where the step had grown across the slow
    ramp. With a largest step of 0.5 ns in place of 2 ns it ran through in the same time (219 s
-   against 217 s for 1.86 µs), and the whole-macro decks now use 0.5 ns. A relative tolerance of
-   1e-3 was tried on the same 3 µs segment and stopped with 'timestep too small' at the bias input
+   against 217 s for 1.86 µs), so the whole-macro decks bound the step (now 0.4 ns). A relative
+   tolerance of 1e-3 was tried on the same 3 µs segment and stopped with 'timestep too small' at the bias input
    2.06 µs in, so the tolerance stays at 1e-4. The testbench now also drives its static pins
    (reset, test and trim) from sources behind 2 kOhm instead of seven kit buffers. A Newton
    iteration of the whole macro costs about 3.9 ms of one core, and a simulated microsecond takes
    about 29,000 iterations over the first 1.4 µs (reset and the search frame) and 22,000 in steady
    conversion, so about 115 s and 85 s, against the 40 s aimed at.
 
-Largest step of 0.4 ns
-   Cause: with a largest step of 0.5 ns, the first GFSK segment at tt stopped 1.2277 µs in with
-   'timestep too small, cause unrecorded' once the comparator's drawn last row gained its second
-   substrate tie. The deck had run at the 0.5 ns limit through the slow ramp of the delay's fifth
-   starved node and collapsed the step where that stage's detector output r5 fell (0.74 to 0.63 V
-   in 0.17 ns); the tie changed nothing in the delay, only the extracted comparator's wiring, so the
-   stop is the same weakness of a step grown across a slow ramp as the 2 ns stop above. Fix: the
-   whole-macro decks use a largest step of 0.4 ns. That segment then ran through in 717 s of one
-   core, against 675 s for a copy at 0.5 ns with 0.5 fF of wire added to the delay's r, s and y
-   nodes, which also ran through (copies of the CI deck of commit 752cf7a, two at a time). The
-   fix is not whole: in the sign-off run of commit 2baddfa (run AL) the GFSK burst ran through
-   with no bit error, but two of the four sectors segments at ff_hot stopped the same way at
-   2.16609 and 3.1661 µs, the same instant of two frames, which at 0.5 ns ran through (run of
-   752cf7a). The cause at that instant is not found yet; function_corners is listed open.
+Newton stall at the delay's last detector
+   Cause: with ngspice's default sparse solver, whole-macro decks at ff_hot stopped with 'timestep
+   too small, cause unrecorded' where the fifth detector output r5 falls through mid-supply, about
+   28.6 ns after a CLK16 edge. Newton failed there at every step down to 5e-22 s, and with 100
+   iterations a step as with 10, after some 150 ns at about ten iterations an accepted point against
+   4.5 elsewhere. Which segment stopped changed with femtofarads of wiring in another block. Fix: the
+   whole-macro decks use ngspice's KLU solver, which takes 4.5 iterations a point throughout; a
+   tighter pivot threshold of the sparse solver (pivrel 1e-2) did the same, and 0.5 fF of wire on
+   each of the delay's gb, r, s and y nodes did not. All four sectors segments at ff_hot run through at the
+   0.4 ns step and at 0.2 ns (schematic of the delay, network and comparator extracted).
 
 Operating point of the whole macro
    At tt the operating point of the whole macro converged only through ngspice's transient

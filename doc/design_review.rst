@@ -235,3 +235,8 @@ Found after the plan
      - Codes wrong up to 0.5 ms
      - RST_N held low 20 µs after the supplies (README, Timing).
      - make powerup at three corners.
+   * - DR18
+     - Whole macro at ff_hot: Newton stalls as the delay's fifth detector switches.
+     - No figure at ff_hot
+     - KLU solver in every whole-macro deck.
+     - function_corners, function_ff_hot; the stopped segments also at half step.

@@ -14,10 +14,9 @@ PERIOD = 1e-6
 SLOT = 62.5e-9
 LEAD = 25e-9
 
-# Largest time step of a whole-macro transient. A step that grows across a slow ramp of the delay line can
-# stop a deck with 'timestep too small' at the next fast edge: at 2 ns a references deck 4.6 ns into a ramp,
-# at 0.5 ns the first GFSK segment at tt at the fifth stage's detector 1.23 us in. At 0.4 ns that segment
-# runs through 6% slower than at 0.5 ns, but two sectors segments at ff_hot stop (signoff/pending).
+# Largest time step of a whole-macro transient. Unbounded, the step grows across a slow ramp of the delay line
+# and can stop a deck with 'timestep too small' at the next fast edge (at 2 ns a references deck 4.6 ns into a
+# ramp). Every whole-macro deck runs through at 0.4 ns, the sectors segments at ff_hot also at 0.2 ns.
 MAX_STEP = 0.4e-9
 
 
@@ -47,6 +46,12 @@ def logic_link(folder):
 
 HARNESS = ROOT / "benches" / "harness.spice"
 
+# ngspice's KLU solver in place of its default sparse one. With the sparse solver, Newton stalled where the
+# delay's fifth detector falls through mid-supply at ff_hot: ten iterations an accepted point over the 150 ns
+# before, then no convergence at any step down to 5e-22 s. With KLU the same decks take 4.5 iterations a
+# point throughout. KLU breaks .noise, which no whole-macro deck runs.
+SOLVER = ".option klu"
+
 
 def deck(title, body, folder, trim, amplitude=1.0, harness=None):
     """A whole-macro deck: title, models and cells, the macro, the testbench and the bench's own body.
@@ -55,6 +60,7 @@ def deck(title, body, folder, trim, amplitude=1.0, harness=None):
     return "\n".join([
         title,
         ngspice.preamble(),
+        SOLVER,
         ngspice.standard_cells("sg13g2_buf_1"),
         top,
         (ROOT / "spice" / "core.spice").read_text(),

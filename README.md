@@ -87,8 +87,8 @@ drawn comparator every part of N+ Activ lies within 17.46 µm of a substrate tie
 network within 9.80 µm (phase_adc.latchup on the layouts of 2baddfa).
 
 The analog power grew from 25.7 µW (run AB) with the comparator's offset sources, which run all
-the time, and the delay's larger bias. Its stretch goal of 18 µW is not met. The OFS rows, the
-comparator_offset row and the OFS bus fault are open (signoff/pending).
+the time, and the delay's larger bias. Its stretch goal of 18 µW is not met. The OFS rows and the OFS
+bus fault are open (signoff/pending).
 
 Run AB, `.ci/run` on a clean clone of 38ada80 before the present comparator, delay and buffer,
 took 81 minutes (602 minutes of CPU), of which about 127 and 110 minutes of CPU went to the offset
