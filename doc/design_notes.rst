@@ -437,15 +437,16 @@ Truncation-error factor under the cosimulated logic
    conversion, so about 115 s and 85 s, against the 40 s aimed at.
 
 Newton stall at the delay's last detector
-   Cause: with ngspice's default sparse solver, whole-macro decks at ff_hot stopped with 'timestep
-   too small, cause unrecorded' where the fifth detector output r5 falls through mid-supply, about
-   28.6 ns after a CLK16 edge. Newton failed there at every step down to 5e-22 s, and with 100
-   iterations a step as with 10, after some 150 ns at about ten iterations an accepted point against
-   4.5 elsewhere. Which segment stopped changed with femtofarads of wiring in another block. Fix: the
-   whole-macro decks use ngspice's KLU solver, which takes 4.5 iterations a point throughout; a
-   tighter pivot threshold of the sparse solver (pivrel 1e-2) did the same, and 0.5 fF of wire on
-   each of the delay's gb, r, s and y nodes did not. All four sectors segments at ff_hot run through at the
-   0.4 ns step and at 0.2 ns (schematic of the delay, network and comparator extracted).
+   Cause: whole-macro decks stopped with 'timestep too small, cause unrecorded' where the fifth
+   detector output r5 falls through mid-supply, about 28.6 ns after a CLK16 edge (two sectors
+   segments at ff_hot; the first GFSK segment at tt at a 0.5 ns step). Newton failed there in 100
+   iterations at every step down to 5e-22 s, after some 150 ns at about ten iterations an accepted
+   point against 4.5 elsewhere. Which deck stopped changed with femtofarads of wiring in another
+   block; 0.5 fF of wire on each of the delay's gb, r, s and y nodes, the KLU solver, a tighter pivot
+   threshold or a 10 µV node tolerance each moved the stop to another edge or deck. Fix: the
+   whole-macro decks use a current tolerance (abstol) of 10 pA in place of 1 pA; the two sectors
+   segments that had stopped then run through at 4.5 iterations a point at the 0.4 ns step, and
+   at 0.2 ns (schematic of the delay, network and comparator extracted).
 
 Operating point of the whole macro
    At tt the operating point of the whole macro converged only through ngspice's transient

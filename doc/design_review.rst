@@ -238,5 +238,5 @@ Found after the plan
    * - DR18
      - Whole macro at ff_hot: Newton stalls as the delay's fifth detector switches.
      - No figure at ff_hot
-     - KLU solver in every whole-macro deck.
+     - Current tolerance of 10 pA in every whole-macro deck.
      - function_corners, function_ff_hot; the stopped segments also at half step.

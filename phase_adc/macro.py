@@ -46,11 +46,12 @@ def logic_link(folder):
 
 HARNESS = ROOT / "benches" / "harness.spice"
 
-# ngspice's KLU solver in place of its default sparse one. With the sparse solver, Newton stalled where the
-# delay's fifth detector falls through mid-supply at ff_hot: ten iterations an accepted point over the 150 ns
-# before, then no convergence at any step down to 5e-22 s. With KLU the same decks take 4.5 iterations a
-# point throughout. KLU breaks .noise, which no whole-macro deck runs.
-SOLVER = ".option klu"
+# Current tolerance of a whole-macro transient: 10 pA in place of ngspice's 1 pA. At 1 pA, Newton stalled
+# where the delay's fifth detector output falls through mid-supply: about ten iterations an accepted point
+# over the 150 ns before, then no convergence in 100 iterations at any step down to 5e-22 s. At 10 pA the
+# same decks take 4.5 iterations a point throughout. The smallest current that a whole-macro row reads is
+# the supply's, tens of microamperes.
+TOLERANCE = ".option abstol=1e-11"
 
 
 def deck(title, body, folder, trim, amplitude=1.0, harness=None):
@@ -60,7 +61,7 @@ def deck(title, body, folder, trim, amplitude=1.0, harness=None):
     return "\n".join([
         title,
         ngspice.preamble(),
-        SOLVER,
+        TOLERANCE,
         ngspice.standard_cells("sg13g2_buf_1"),
         top,
         (ROOT / "spice" / "core.spice").read_text(),
