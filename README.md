@@ -36,55 +36,42 @@ production trim procedure is Python.
 
 ## Results
 
-The first table holds the figures of the present circuits from run AC, which is `.ci/run` on a clean
-clone of commit dafc213 beside ../shared with an empty HOME, and so `signoff run` whole on every
-configuration. It ended with SIGNOFF OPEN for the macro and the comparator and SIGNOFF PASS for the
-network, exit 0, after 37 minutes 26 seconds on 8 cores (264 minutes of CPU). The whole-macro benches
-simulate the network and the comparator extracted and the buffer, delay and drivers on the schematic;
-the comparator's and the network's own configurations simulate their extractions.
+The first table holds the figures of the present circuits from run AM, which is `.ci/run` on a clean
+clone of the tree of commit 852ed89 beside ../shared with an empty HOME, and so `signoff run` whole on
+every configuration. It ended with SIGNOFF OPEN for the macro and the comparator and SIGNOFF PASS for
+the network, exit 0, after 44 minutes 29 seconds on 8 cores (275 tests passed, 2 xfailed). The
+whole-macro benches simulate the network and the comparator extracted and the buffer, delay and
+drivers on the schematic, with a current tolerance of 10 pA (phase_adc/macro.py); the comparator's and
+the network's own configurations simulate their extractions.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_below | at least 15 ns | 20.71 | 23.95 | 18.75 | schematic | AC |
-| trim_above | at least 15 ns | 19.16 | 21.67 | 17.37 | schematic | AC |
-| trim_step | at most 2.5 ns | 1.555 | 1.812 | 1.431 | schematic | AC |
-| trim_monotonic | at least 0 ns | 1.170 | 1.364 | 1.032 | schematic | AC |
-| delay_drift, code 16 over 1.08 to 1.32 V and -40 to 85 C | at most 1.5 ns | 0.696 | 1.34 | 1.43 | schematic | AC |
-| trim code picked at 1.2 V and 27 C | | 18 | 15 | 21 | schematic | AC |
-| reference_error | at most 8 mV | 0.333 | 2.639 | 1.498 | network and comparator extracted | AC |
-| signed level errors L1, L2, L3 | | −0.33, −0.17, −0.04 mV | −1.37, −2.14, −2.64 mV | −1.04, −1.34, −1.50 mV | network and comparator extracted | AC |
-| g_r/g_s, two runs at 22.5 and 202.5 degrees | 0.998 to 1.002 | 0.99946 | 0.99908 | 1.00000 | network and comparator extracted | AC |
-| transition_22p5 | at most 0.4 LSB | 0.1 | 0.0 | 0.0 | network and comparator extracted | AC |
-| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | network and comparator extracted | AC |
-| function_typical, bit errors of the 30-bit GFSK burst | 0 | 0 | | | network and comparator extracted | AC |
-| analog_power | at most 36 µW | 29.24 | | | network and comparator extracted | AC |
-| offset_before, sigma of 30 seeds | at most 6 mV | 3.367 | | | buffer schematic, comparator extracted | AC |
-| offset_after, sigma of 30 seeds | at most 2 mV | 0.108 | | | buffer schematic, comparator extracted | AC |
-| network_error, the network alone | at most 8 mV | 0.337 | 0.342 | 0.355 | extracted | AC |
-| comparator_offset, sigma | at most 2 mV | none printed: seed 21 stops with 'timestep too small'; the other 29 give 0.048 mV (zero codes 62 to 108) | | | extracted | AC |
-| OFS smallest step at the gates, 1.08 to 1.32 V | at least 0.1 mV, monotonic | 0.101 to 0.118 | 0.072 to 0.075 | −0.213 to −0.196 | extracted | AC |
-| OFS largest step at the gates, 1.08 to 1.32 V | at most 0.2 mV | 0.140 to 0.148 | 0.225 to 0.235 | 0.273 to 0.286 | extracted | AC |
-| OFS span each way at the gates, 1.08 to 1.32 V | at least 6 mV | 8.18 to 8.68 | 6.52 to 7.06 | 9.96 to 10.53 | extracted | AC |
-| wander of the offset loop at the gates (stretch) | 0.1 mV | 0.088 | 0.073 | 0.105 | extracted, from .noise | AC |
-| logic_bench, logic_reset, both planted logic faults, the planted layout fault of the network | 0 failures, 0 unknown, caught | pass | | | RTL, extracted | AC |
+| trim_below | at least 15 ns | 20.71 | 23.95 | 18.75 | schematic | AM |
+| trim_above | at least 15 ns | 19.16 | 21.67 | 17.37 | schematic | AM |
+| trim_step | at most 2.5 ns | 1.555 | 1.812 | 1.431 | schematic | AM |
+| trim_monotonic | at least 0 ns | 1.170 | 1.364 | 1.032 | schematic | AM |
+| delay_drift, code 16 over 1.08 to 1.32 V and -40 to 85 C | at most 1.5 ns | 0.696 | 1.34 | 1.43 | schematic | AM |
+| trim code picked at 1.2 V and 27 C | | 18 | 15 | 21 | schematic | AM |
+| reference_error | at most 8 mV | 0.353 | 2.589 | 1.509 | network and comparator extracted | AM |
+| signed level errors L1, L2, L3 | | −0.35, −0.17, −0.06 mV | −1.37, −2.10, −2.59 mV | −1.04, −1.34, −1.51 mV | network and comparator extracted | AM |
+| g_r/g_s, two runs at 22.5 and 202.5 degrees | 0.998 to 1.002 | 0.99952 | 0.99911 | 1.00000 | network and comparator extracted | AM |
+| transition_22p5 | at most 0.4 LSB | 0.1 | 0.0 | 0.0 | network and comparator extracted | AM |
+| function_corners, wrong codes of 16 sectors | 0 | 0 | 0 | 0 | network and comparator extracted | AM |
+| function_ff_hot, wrong codes of 16 sectors at ff_hot | 0 | | | 0 | network and comparator extracted | AM |
+| function_typical, bit errors of the 30-bit GFSK burst | 0 | 0 | | | network and comparator extracted | AM |
+| analog_power | at most 36 µW | 29.20 | | | network and comparator extracted | AM |
+| offset_before, sigma of 30 seeds | at most 6 mV | 3.161 | | | buffer schematic, comparator extracted | AM |
+| offset_after, sigma of 30 seeds | at most 2 mV | 0.112 | | | buffer schematic, comparator extracted | AM |
+| network_error, the network alone | at most 8 mV | 0.337 | 0.342 | 0.355 | extracted | AM |
+| comparator_offset, sigma of 30 seeds | at most 2 mV | 0.035 (zero codes 62 to 104) | | | extracted | AM |
+| OFS smallest step at the gates, 1.08 to 1.32 V | at least 0.1 mV, monotonic | 0.099 to 0.111 | 0.072 to 0.076 | −0.225 to −0.205 | extracted | AM |
+| OFS largest step at the gates, 1.08 to 1.32 V | at most 0.2 mV | 0.137 to 0.144 | 0.226 to 0.231 | 0.272 to 0.285 | extracted | AM |
+| OFS span each way at the gates, 1.08 to 1.32 V | at least 6 mV | 8.13 to 8.57 | 6.47 to 6.96 | 9.90 to 10.46 | extracted | AM |
+| wander of the offset loop at the gates (stretch) | 0.1 mV | 0.088 | 0.072 | 0.105 | extracted, from .noise | AM |
+| logic_bench, logic_reset, both planted logic faults, the planted layout fault of the network | 0 failures, 0 unknown, caught | pass | | | RTL, extracted | AM |
 
-Since run AC the comparator's drawn last row has a substrate tie on each side of XMBU, and the
-whole-macro decks run at a largest step of 0.4 ns in place of 0.5 ns. Run AL is `.ci/run` on a
-clean clone of commit 2baddfa beside ../shared with an empty HOME. It exited 2 after 83 minutes on
-8 cores (against 37 for run AC and 42 for the last run before it; the cause of the longer time was
-not looked into), with SIGNOFF FAIL for the macro, SIGNOFF OPEN for the comparator and SIGNOFF
-PASS for the network (275 tests passed, 2 xfailed). Of the table's rows, these read otherwise in
-run AL: function_corners printed no figure at ff_hot, because two of the four sectors segments
-stopped with 'timestep too small' (listed in signoff/pending), and 0 wrong codes of 16 sectors at
-tt and ss_cold; reference_error 0.353, 2.59 and 1.508 mV; g_r/g_s 0.99944, 0.99901 and 1.00000;
-analog_power 29.19 µW; offset_before and offset_after 3.161 and 0.112 mV; comparator_offset
-0.035 mV sigma of all 30 seeds (zero codes 62 to 104); OFS smallest step 0.099 to 0.111, 0.072 to
-0.076 and −0.225 to −0.205 mV and largest step 0.137 to 0.144, 0.226 to 0.231 and 0.272 to
-0.285 mV at tt, ss_cold and ff_hot; span each way at least 8.13, 6.47 and 9.90 mV; wander 0.088,
-0.072 and 0.105 mV. The trim, drift, trim code, transition, network_error, GFSK (0 bit errors)
-and logic rows read as in run AC; the signed level errors were not read from this run. On the
-drawn comparator every part of N+ Activ lies within 17.46 µm of a substrate tie, and on the drawn
-network within 9.80 µm (phase_adc.latchup on the layouts of 2baddfa).
+On the drawn comparator every part of N+ Activ lies within 17.46 µm of a substrate tie, and on the
+drawn network within 9.80 µm (phase_adc.latchup on the layouts of 2baddfa).
 
 The analog power grew from 25.7 µW (run AB) with the comparator's offset sources, which run all
 the time, and the delay's larger bias. Its stretch goal of 18 µW is not met. The OFS rows and the OFS
@@ -111,11 +98,11 @@ Figures of the present circuits from runs outside CI:
 | comparator power at tt, five decisions a microsecond | 3.36 µW (2.39 µW on the schematic) | 3 µW | extracted | AG |
 | comparator devices | 98 MOS and one MIM (192 before) | | schematic | AG |
 | g_r/g_s, two runs, on the buffer of 38ada80 | 1.0035, 1.0159, 0.9896 at tt, ss_cold, ff_hot | 1 ± 0.002 | network extracted | AH |
-| power-up, RST_N released 20 µs after the ramp: wrong codes of the four conversions after the search frame | 0, 0, 0 at tt, ss_cold, ff_hot | 0 | network and comparator extracted | AJ |
-| the same runs: OFS after the search, and four frames later | 79 and 80, 79 and 80, 78 and 78 | | network and comparator extracted | AJ |
-| the same runs: time from the end of the ramp until the comparator's tail bias vbp stays within 10 mV of its value in the last frame | 11.73, 14.08, 9.45 µs | before RST_N rises, 20 µs | network and comparator extracted | AJ |
-| the same for the delay's source bias pb | 5.44, 6.88, 4.32 µs | before RST_N rises, 20 µs | network and comparator extracted | AJ |
-| power-up, RST_N released 1 µs after the ramp, the case that fails: codes of the four conversions | 0, 0, 0, 0 at tt and at ss_cold, with OFS 0 after the search; at ff_hot OFS 127 after the search and 8 for the first code, then 'timestep too small' 4.28 µs into the run | 0, 4, 8, 12 | network and comparator extracted | AJ |
+| power-up, RST_N released 20 µs after the ramp: wrong codes of the four conversions after the search frame | 0, 0, 0 at tt, ss_cold, ff_hot | 0 | network and comparator extracted | AN |
+| the same runs: OFS after the search, and four frames later | 79 and 80, 81 and 82, 77 and 78 | | network and comparator extracted | AN |
+| the same runs: time from the end of the ramp until the comparator's tail bias vbp stays within 10 mV of its value in the last frame | 11.74, 14.09, 9.47 µs | before RST_N rises, 20 µs | network and comparator extracted | AN |
+| the same for the delay's source bias pb | 5.44, 6.88, 4.32 µs | before RST_N rises, 20 µs | network and comparator extracted | AN |
+| power-up, RST_N released 1 µs after the ramp, the case that fails: codes of the four conversions | 0, 0, 0, 0 at tt and at ss_cold, with OFS 0 after the search; 8, 8, 8, 12 at ff_hot, with OFS 127 | 0, 4, 8, 12 | network and comparator extracted | AN |
 
 Run AD is `make offset200` on commit 56057c8 (107 minutes on two cores); signoff prints no sigma
 when a seed fails, so the figures are read from the 199 seeds' logs. Run AE is `make crossings`
@@ -126,17 +113,16 @@ ff_hot). Run AG is a decision-time deck and `signoff extract` on the drawn compa
 Run AH is the two-run references bench at the three corners on a copy with the buffer of 38ada80.
 Run AI is `make` in the clean clone of run AC, after it, with nothing else on the machine.
 
-Run AJ is `make powerup` (`signoff run signoff/powerup/powerup.toml`) in a clean clone of commit
-7d4d4eb. Each run starts from zero supply with no operating point: VDDA, VDDD, IBIAS, the bench's clock
-buffers and the static pins ramp from zero in 0.1 µs, RST_N rises 20 µs (case ready) or 1 µs (case
-early) after the ramp and 50 ns before a SYNC, and the four frames after the search frame convert
-11.25, 101.25, 191.25 and 281.25 degrees with the code that the corner's production trim picks (18,
-15 and 21). It ended SIGNOFF OPEN on the early case, which signoff/pending lists, after 16 minutes on
-8 cores (70 minutes of CPU). The 20 µs wait leaves 6 µs over the slowest bias, vbp at ss_cold, and at
-the release vbp is within 1.13 mV of its last-frame value at every corner. A ready run (25.95 µs)
-took about 800 s of one core, 31 s a simulated microsecond, since nothing converts while RST_N is
-low; an early run (6.95 µs) took 222 s at ss_cold and 260 s at tt. The figures of the early case at
-ff_hot are read, with the project's readout, from the record that ngspice wrote up to its stop.
+Run AN is `make powerup` (`signoff run signoff/powerup/powerup.toml`) in the working tree of commit
+852ed89, at the lowest priority beside run AM. Each run starts from zero supply with no operating
+point: VDDA, VDDD, IBIAS, the bench's clock buffers and the static pins ramp from zero in 0.1 µs,
+RST_N rises 20 µs (case ready) or 1 µs (case early) after the ramp and 50 ns before a SYNC, and the
+four frames after the search frame convert 11.25, 101.25, 191.25 and 281.25 degrees with the code
+that the corner's production trim picks (18, 15 and 21). It ended SIGNOFF OPEN on the early case,
+which signoff/pending lists, after 53 minutes. The 20 µs wait leaves 6 µs over the slowest bias, vbp
+at ss_cold, and at the release vbp is within 1.2 mV of its last-frame value at every corner. A ready
+run (25.95 µs) took 852 to 865 s of one core, about 33 s a simulated microsecond, since nothing
+converts while RST_N is low; an early run (6.95 µs) took 232 to 307 s.
 
 The tables after it hold the figures of the first cut, all on the schematic, and describe commit
 8ed6e87 only. Run E made every figure of them
@@ -315,7 +301,7 @@ so that the comparator's tail bias and the delay's source bias have charged thei
 the offset search. Released earlier, the search can leave OFS at a rail, and the codes are then wrong
 until the counter has walked it back, four frames a step, for up to about 500 frames. With that wait
 kept, the search ends within a step of balance and the loop has settled before the first valid code
-(run AJ).
+(run AN).
 
 ## Production trim
 
@@ -369,12 +355,14 @@ sectors bench in four segments of four conversions, the GFSK burst in six of fiv
 repeating the last code of the one before), the transition bench in two of five.
 
 Simulation cost of the present circuits. With ngspice's truncation-error factor kept at 7 under
-the cosimulated logic (xtrtol), a largest step of 0.5 ns, the transistor-level drivers and the
-comparator of 98 devices extracted, a simulated microsecond at tt takes about 24,600 Newton
-iterations and 52 s of one core (run AI: the six 5.95 µs GFSK segments took 306 to 316 s each side
-by side), against 150 s for the first cut; the 40 s aimed at is not reached. `make`, the GFSK burst
-at tt, took 6 minutes 44 seconds on the idle machine (run AI, 34 minutes of CPU), and run AC, the
-whole of CI, 37 minutes 26 seconds.
+the cosimulated logic (xtrtol), a largest step of 0.4 ns, a current tolerance of 10 pA, the
+transistor-level drivers and the comparator of 98 devices extracted, a simulated microsecond at tt
+takes about 24,200 Newton iterations (run AM: 143,320 to 144,251 for each 5.95 µs GFSK segment).
+On the idle machine that was about 52 s of one core (run AI, before the 0.4 ns step and the 10 pA
+tolerance), against 150 s for the first cut; the 40 s aimed at is not reached. In run AM, with the
+other benches running beside them, the six GFSK segments took 1007 to 1029 s each. `make`, the GFSK
+burst at tt, took 6 minutes 44 seconds on the idle machine (run AI, 34 minutes of CPU), and run AM,
+the whole of CI, 44 minutes 29 seconds.
 
 Simulation cost of the first cut. One simulated microsecond of the whole macro costs about 110 to 180 s of one core
 (a 300 ns profile at tt: 13,900 Newton iterations in 58 s, of which about 3,000 are the operating
