@@ -429,8 +429,8 @@ Truncation-error factor under the cosimulated logic
    4.6 ns into a delay-line ramp of the search frame, where the step had grown across the slow
    ramp. With a largest step of 0.5 ns in place of 2 ns it ran through in the same time (219 s
    against 217 s for 1.86 µs), so the whole-macro decks bound the step (now 0.4 ns). A relative
-   tolerance of 1e-3 was tried on the same 3 µs segment and stopped with 'timestep too small' at the bias input
-   2.06 µs in, so the tolerance stays at 1e-4. The testbench now also drives its static pins
+   tolerance of 1e-3 was tried on the same 3 µs segment and stopped with 'timestep too small' at
+   the bias input 2.06 µs in, so the tolerance stays at 1e-4. The testbench now also drives its static pins
    (reset, test and trim) from sources behind 2 kOhm instead of seven kit buffers. A Newton
    iteration of the whole macro costs about 3.9 ms of one core, and a simulated microsecond takes
    about 29,000 iterations over the first 1.4 µs (reset and the search frame) and 22,000 in steady
